@@ -60,7 +60,7 @@ def generate(requests, cache=CACHE, kit=None):
         script = Path(work) / "generate.tcl"
         script.write_text(_magic_script(missing, Path(work).resolve()))
         result = subprocess.run(
-            ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)],
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script.resolve())],
             cwd=work, capture_output=True, text=True, timeout=300,
             env={**os.environ, "HOME": os.environ.get("HOME", work)})
         for name, *_ in missing:
@@ -91,14 +91,14 @@ class DeviceCell:
         self.bbox = self.cell.bbox()
         self.ring = self._region(tech.TAP).bbox()
 
-        # sort first metal into strips, gate pads and the body bar
+        # sort first metal into strips, gate pads and the body bar on the ring
         self.strips, self.gate_pads, self.body_bars = [], [], []
         for box in self._region(tech.MET1).each():
             box = box.bbox()
-            if box.bottom >= self.diff.top:
-                self.gate_pads.append(box)
-            elif box.top <= self.diff.bottom:
+            if box.bottom <= self.ring.bottom + 100:
                 self.body_bars.append(box)
+            elif box.bottom >= self.diff.top or box.top <= self.diff.bottom:
+                self.gate_pads.append(box)
             elif box.height() >= self.diff.height() - 10:
                 self.strips.append(box)
             else:
@@ -108,6 +108,15 @@ class DeviceCell:
         if len(self.strips) < 2 or not self.gate_pads or len(self.body_bars) != 1:
             raise DeviceError(f"{path}: strips {len(self.strips)}, gate pads {len(self.gate_pads)}, "
                               f"body bars {len(self.body_bars)}")
+        self.body_bar = self.body_bars[0]
+
+    @property
+    def top_pads(self):
+        return [box for box in self.gate_pads if box.bottom >= self.diff.top]
+
+    @property
+    def bottom_pads(self):
+        return [box for box in self.gate_pads if box.top <= self.diff.bottom]
 
     def _region(self, layer):
         index = self.layout.find_layer(*layer)

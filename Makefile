@@ -1,0 +1,53 @@
+# kisquench build and sign-off
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
+CELLS := cascode_mirror current_switch
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LIBRARY := $(wildcard kisquench/*.py)
+
+.PHONY: all netlists layouts signoff test pytest sizing clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
+
+# xschem needs its own home folder and an undo store in memory, because parallel calls can otherwise exit with no netlist
+$(XSCHEM_HOME)/.xschem:
+	mkdir -p $@
+
+build/netlist/%.spice: xschem/%.sch | $(XSCHEM_HOME)/.xschem
+	@mkdir -p build/netlist/$*.tmp
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' -o build/netlist/$*.tmp $<
+	@test -s build/netlist/$*.tmp/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
+	mv build/netlist/$*.tmp/$*.spice $@
+	@rm -rf build/netlist/$*.tmp
+
+build/gds/cascode_mirror.gds: build/netlist/cascode_mirror.spice kisquench/primitives/mirror.py $(LIBRARY)
+	$(PYTHON) -m kisquench.primitives.mirror $< $@
+
+build/gds/current_switch.gds: build/netlist/current_switch.spice kisquench/primitives/current_switch.py $(LIBRARY)
+	$(PYTHON) -m kisquench.primitives.current_switch $< $@
+
+signoff: netlists layouts
+	signoff run signoff/kisquench.toml
+
+pytest: netlists
+	$(PYTHON) -m pytest -q tests
+
+test: pytest signoff
+
+sizing:
+	$(PYTHON) -m kisquench.sizing
+
+clean:
+	rm -rf build

@@ -1,0 +1,250 @@
+"""Device row with routing channels."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from . import devices, netlist, tech
+from .route import Drawing, um
+
+RING_GAP = um(0.5)
+TRACK_PITCH = um(0.7)
+RISER_PITCH = um(0.7)
+CHANNEL_CLEARANCE = um(0.6)
+SUBSTRATE_CLEARANCE = um(1.5)
+STRAP_INSET = um(0.18)
+MIN_FINGER = 0.78
+
+
+class PlaceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Placed:
+    device: netlist.Device
+    cell: devices.DeviceCell
+    shift: int
+    risers: dict = field(default_factory=dict)
+
+    def moved(self, box):
+        return box.moved(self.shift, 0)
+
+
+class DeviceRow:
+    """Place the devices of one subcircuit in a row and route each net on its own track.
+
+    Each device gets a second-metal source strap low in its diffusion and a drain
+    strap high in it. Source, drain and gate rise on third metal to a channel of
+    fourth-metal tracks above the row, and bodies fall to a channel below it.
+    A net that needs both channels is joined by a third-metal column past the
+    right end of the row.
+    """
+
+    def __init__(self, subckt, order=None, substrate=None, cache=devices.CACHE):
+        self.subckt = subckt
+        names = order or [device.name for device in subckt.devices]
+        self.devices = [subckt.device(name) for name in names]
+        if len(self.devices) != len(subckt.devices):
+            raise PlaceError(f"{subckt.name}: order names {len(self.devices)} of {len(subckt.devices)} devices")
+        for device in self.devices:
+            if device.finger_w < MIN_FINGER:
+                raise PlaceError(f"{subckt.name}: {device.name} finger {device.finger_w} um is under "
+                                 f"{MIN_FINGER} um, too short for two straps")
+        self.substrate = substrate
+        if substrate and substrate not in subckt.ports:
+            raise PlaceError(f"{subckt.name}: substrate net {substrate} is not a port")
+        self.cache = cache
+
+    def build(self, path):
+        """Draw the row and write it to path as GDS."""
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell(self.subckt.name)
+        draw = Drawing(layout, top)
+
+        requests = [(d.kind, round(d.finger_w, 3), d.l, d.nf) for d in self.devices]
+        paths = devices.generate(requests, cache=self.cache)
+        loaded = {}
+        for request in requests:
+            if request not in loaded:
+                loaded[request] = devices.DeviceCell(layout, paths[request])
+
+        placed = self._place(top, [loaded[r] for r in requests])
+        self._fill_wells(draw, placed)
+        top_nets, bottom_nets = self._connect_devices(draw, placed)
+        self._route_channels(draw, placed, top_nets, bottom_nets)
+
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        layout.write(str(path))
+        print(f"placer: wrote {self.subckt.name} with {len(placed)} devices to {path}")
+        return path
+
+    # place devices left to right with rings RING_GAP apart
+    def _place(self, top, cells):
+        placed = []
+        cursor = 0
+        previous = None
+        for device, cell in zip(self.devices, cells):
+            gap = RING_GAP
+            if previous and (previous.device.kind != device.kind or previous.device.body != device.body):
+                gap = um(tech.WELL_SPACING) + (previous.cell.bbox.right - previous.cell.ring.right) \
+                    + (cell.ring.left - cell.bbox.left)
+            shift = cursor + (gap if previous else 0) - cell.ring.left
+            top.insert(db.CellInstArray(cell.cell.cell_index(), db.Trans(shift, 0)))
+            previous = Placed(device, cell, shift)
+            placed.append(previous)
+            cursor = shift + cell.ring.right
+        return placed
+
+    # merge wells, thick-oxide marker and ring implant of neighbours on one body
+    def _fill_wells(self, draw, placed):
+        for left, right in zip(placed, placed[1:]):
+            if left.device.kind != right.device.kind or left.device.body != right.device.body:
+                continue
+            if left.device.is_pmos:
+                bottom = max(left.cell.bbox.bottom, right.cell.bbox.bottom)
+                top = min(left.cell.bbox.top, right.cell.bbox.top)
+                draw.box(tech.NWELL, left.moved(left.cell.bbox).right - 1, bottom,
+                         right.moved(right.cell.bbox).left + 1, top)
+            if left.device.is_thick:
+                bottom = max(left.cell.bbox.bottom, right.cell.bbox.bottom)
+                top = min(left.cell.bbox.top, right.cell.bbox.top)
+                draw.box(tech.HVI, left.moved(left.cell.bbox).right - 1, bottom,
+                         right.moved(right.cell.bbox).left + 1, top)
+            implant = tech.NSDM if left.device.is_pmos else tech.PSDM
+            outer = [self._implant_box(item, implant) for item in (left, right)]
+            draw.box(implant, outer[0].right - 1, max(outer[0].bottom, outer[1].bottom),
+                     outer[1].left + 1, min(outer[0].top, outer[1].top))
+
+    def _implant_box(self, item, implant):
+        index = item.cell.layout.find_layer(*implant)
+        return item.moved(item.cell.cell.bbox_per_layer(index))
+
+    # strap sources and drains, join gate pads, and start the risers
+    def _connect_devices(self, draw, placed):
+        top_nets, bottom_nets = {}, {}
+        for item in placed:
+            device, cell = item.device, item.cell
+            strips = [item.moved(box) for box in cell.strips]
+            diff = item.moved(cell.diff)
+            centre = (diff.left + diff.right) // 2
+            x_gate = _snap(centre)
+            sources, drains = strips[0::2], strips[1::2]
+            x_source = min(_mid(sources[0]), x_gate - RISER_PITCH)
+            x_drain = max(_mid(drains[-1]), x_gate + RISER_PITCH)
+            x_body = x_gate + RISER_PITCH
+            y_source = diff.bottom + STRAP_INSET
+            y_drain = diff.top - STRAP_INSET
+            strap = draw.pad_size(2) - um(0.05)
+
+            # straps on second metal
+            for boxes, y, x_end, net, channel in ((sources, y_source, x_source, device.source, "top"),
+                                                  (drains, y_drain, x_drain, device.drain, "top")):
+                xs = [_mid(box) for box in boxes]
+                for x in xs:
+                    draw.via_stack(x, y, 1, 2)
+                draw.wire(tech.MET2, min(xs + [x_end]), y, max(xs + [x_end]), y, strap)
+                draw.via_stack(x_end, y, 2, 3)
+                top_nets.setdefault(net, []).append((x_end, y))
+
+            # gate bars above and below the diffusion
+            for pads in (cell.top_pads, cell.bottom_pads):
+                if not pads:
+                    continue
+                pads = [item.moved(box) for box in pads]
+                bar = db.Box(min(p.left for p in pads), pads[0].bottom, max(p.right for p in pads), pads[0].top)
+                if not bar.left <= x_gate <= bar.right:
+                    raise PlaceError(f"{device.name}: gate riser at {x_gate} misses its gate bar {bar}")
+                draw.box(tech.MET1, bar.left, bar.bottom, bar.right, bar.top)
+                draw.via_stack(x_gate, _snap(bar.center().y), 1, 3)
+                top_nets.setdefault(device.gate, []).append((x_gate, _snap(bar.center().y)))
+
+            # body bar drops to the lower channel
+            bar = item.moved(cell.body_bar)
+            if not bar.left <= x_body <= bar.right:
+                raise PlaceError(f"{device.name}: body riser at {x_body} misses its body bar {bar}")
+            y_body = _snap(bar.center().y)
+            draw.via_stack(x_body, y_body, 1, 3)
+            bottom_nets.setdefault(device.body, []).append((x_body, y_body))
+        return top_nets, bottom_nets
+
+    # fourth-metal tracks, risers and end columns
+    def _route_channels(self, draw, placed, top_nets, bottom_nets):
+        boxes = [item.moved(item.cell.bbox) for item in placed]
+        row = db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
+                     max(b.right for b in boxes), max(b.top for b in boxes))
+        both = [net for net in top_nets if net in bottom_nets]
+        if self.substrate and self.substrate in top_nets:
+            both.append(self.substrate)
+        left = row.left
+        right = row.right + CHANNEL_CLEARANCE + RISER_PITCH * len(both)
+        m3 = um(tech.METALS[3][1])
+        m4 = draw.pad_size(4)
+
+        tracks = {}
+        for index, net in enumerate(sorted(top_nets, key=self._port_order)):
+            tracks[("top", net)] = _snap(row.top + CHANNEL_CLEARANCE + index * TRACK_PITCH)
+        for index, net in enumerate(sorted(bottom_nets, key=self._port_order)):
+            tracks[("bottom", net)] = _snap(row.bottom - CHANNEL_CLEARANCE - index * TRACK_PITCH)
+        lowest = min([y for (side, _), y in tracks.items() if side == "bottom"], default=row.bottom)
+        if self.substrate:
+            tracks[("substrate", self.substrate)] = _snap(min(lowest, row.bottom) - SUBSTRATE_CLEARANCE)
+
+        for (side, net), y in tracks.items():
+            if side == "substrate":
+                self._substrate_tap(draw, left, right, y)
+                continue
+            draw.wire(tech.MET4, left, y, right, y, m4)
+            starts = top_nets[net] if side == "top" else bottom_nets[net]
+            for x, y_start in starts:
+                draw.wire(tech.MET3, x, y_start, x, y, m3)
+                draw.via_stack(x, y, 3, 4)
+
+        # join nets that use both channels
+        for index, net in enumerate(both):
+            x = _snap(row.right + CHANNEL_CLEARANCE + index * RISER_PITCH + RISER_PITCH // 2)
+            y_top = tracks[("top", net)]
+            y_bottom = tracks.get(("bottom", net), tracks.get(("substrate", net)))
+            draw.wire(tech.MET3, x, y_bottom, x, y_top, m3)
+            draw.via_stack(x, y_top, 3, 4)
+            draw.via_stack(x, y_bottom, 3, 4)
+
+        # label each port on its fourth-metal track
+        for port in self.subckt.ports:
+            found = [y for (side, net), y in tracks.items() if net == port]
+            if not found:
+                raise PlaceError(f"{self.subckt.name}: port {port} has no track")
+            y = found[0]
+            draw.pin(4, db.Box(left, y - m4 // 2, left + um(1.0), y + m4 - m4 // 2), port)
+
+    def _port_order(self, net):
+        ports = self.subckt.ports
+        return (ports.index(net) if net in ports else len(ports), net)
+
+    # p+ substrate tap with a via stack up to its fourth-metal track
+    def _substrate_tap(self, draw, left, right, y):
+        height = um(0.41)
+        draw.box(tech.TAP, left, y - height // 2, right, y + height // 2)
+        draw.box(tech.PSDM, left - um(0.125), y - height // 2 - um(0.125),
+                 right + um(0.125), y + height // 2 + um(0.125))
+        draw.box(tech.LI, left, y - um(0.165), right, y + um(0.165))
+        draw.box(tech.MET1, left, y - um(0.165), right, y + um(0.165))
+        pitch = um(0.36)
+        for x in range(left + um(0.12) + um(0.085), right - um(0.205) + 1, pitch):
+            draw.centred(tech.LICON, x, y, um(0.17), um(0.17))
+            draw.centred(tech.MCON, x, y, um(0.17), um(0.17))
+        for x in range(left + um(0.5), right - um(0.5) + 1, um(2.0)):
+            draw.via_stack(_snap(x), y, 1, 4)
+            draw.centred(tech.MET3, _snap(x), y, um(0.7), um(0.38))
+        draw.wire(tech.MET4, left, y, right, y, draw.pad_size(4))
+
+
+def _mid(box):
+    return _snap((box.left + box.right) // 2)
+
+
+def _snap(value):
+    grid = 5
+    return int(round(value / grid)) * grid
