@@ -1,0 +1,40 @@
+# kisquench
+
+kisquench is a Python layout-primitive library for the SKY130 process and the SPAD row that is built with it. The row contains eight actively quenched SPAD pixels and a current-steering summing output, whose OUTP current counts the dead pixels and can stand in for an APD at the input of a transimpedance amplifier. The pixel follows the automatic diode reset of "Single Photon Avalanche Diodes for Optical Communications" (Chitnis), chapter 3, and the output follows the current-steering readout of its chapter 5, with every figure re-derived for SKY130.
+
+Every cell is drawn in xschem, netlisted to SPICE by make and laid out by the `kisquench` package from the sizes in its netlist. Devices come from Magic's SKY130 device generator, and klayout.db places and wires them.
+
+## Tools
+
+You need these tools on your PATH, and the sky130A kit under `$PDK_ROOT`.
+
+| tool | used for |
+|---|---|
+| Magic | device generation, extraction and DRC in sign-off |
+| KLayout (and its Python module `klayout.db`) | layout generation and DRC in sign-off |
+| netgen | LVS in sign-off |
+| ngspice | sizing script, benches and sign-off simulation |
+| xschem | schematics and their netlists |
+| `signoff` | the project's sign-off |
+| Python 3.11 with numpy and pytest | the package and its tests |
+
+## Building and testing
+
+| command | what it does |
+|---|---|
+| `make` | builds every netlist and layout, then runs `signoff run signoff/kisquench.toml` |
+| `make test` | runs the pytest suite, builds every cell and runs sign-off whole |
+| `make sizing` | runs `python -m kisquench.sizing` and rewrites `doc/sizing.rst` |
+
+Netlists go to `build/netlist/` and layouts to `build/gds/`. Neither is committed.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is signed off. `SIGNOFF OPEN` means that every failing item is on a row of `signoff/pending`, which lists what is not met or not built yet, each with its reason. CI (`.ci/run`) runs `make test` and prints that list at the end.
+
+## Cells
+
+| cell | contents | supplies |
+|---|---|---|
+| `cascode_mirror` | one reference and one cascoded output in thick pMOS | VDDH, VSS |
+| `current_switch` | one differential pMOS switch pair | VDD |
+
+The specification is in `signoff/kisquench.limits.toml`, a locked copy that you must never edit. The sizing report is `doc/sizing.rst`, and `doc/design_review.rst` lists the findings of the plan's review and what covers each.
