@@ -6,7 +6,7 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-CELLS := cascode_mirror current_switch
+CELLS := cascode_mirror current_switch ring_island
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard kisquench/*.py)
@@ -37,6 +37,9 @@ build/gds/cascode_mirror.gds: build/netlist/cascode_mirror.spice kisquench/primi
 
 build/gds/current_switch.gds: build/netlist/current_switch.spice kisquench/primitives/current_switch.py $(LIBRARY)
 	$(PYTHON) -m kisquench.primitives.current_switch $< $@
+
+build/gds/ring_island.gds: build/netlist/ring_island.spice kisquench/primitives/guard_ring.py $(LIBRARY)
+	$(PYTHON) -m kisquench.primitives.guard_ring $< $@
 
 signoff: netlists layouts
 	signoff run signoff/kisquench.toml

@@ -11,26 +11,27 @@ import klayout.db as db
 from . import tech
 
 CACHE = Path("build/devices")
-GENERATOR_OPTIONS = "guard 1 topc 1 botc 0 viagb 100 viagt 0 viagl 0 viagr 0 full_metal 1"
+GENERATOR_OPTIONS = "topc 1 botc 0 viagb 100 viagt 0 viagl 0 viagr 0 full_metal 1"
 
 
 class DeviceError(RuntimeError):
     pass
 
 
-def cell_name(kind, w, l, nf):
+def cell_name(kind, w, l, nf, guard=1):
     """Return a stable cache name for one device size."""
-    key = f"{kind} {w:.3f} {l:.3f} {nf} {GENERATOR_OPTIONS}"
+    key = f"{kind} {w:.3f} {l:.3f} {nf} guard {guard} {GENERATOR_OPTIONS}"
     digest = hashlib.sha1(key.encode()).hexdigest()[:8]
-    return f"{kind}_w{w:.2f}_l{l:.2f}_nf{nf}_{digest}".replace(".", "p")
+    ring = "" if guard else "_bare"
+    return f"{kind}_w{w:.2f}_l{l:.2f}_nf{nf}{ring}_{digest}".replace(".", "p")
 
 
 def _magic_script(requests, folder):
     lines = []
-    for name, kind, w, l, nf in requests:
+    for name, kind, w, l, nf, guard in requests:
         lines += [
             f"set made [magic::gencell_makecell sky130::sky130_fd_pr__{kind} "
-            f"w {w:.3f} l {l:.3f} nf {nf} {GENERATOR_OPTIONS}]",
+            f"w {w:.3f} l {l:.3f} nf {nf} guard {guard} {GENERATOR_OPTIONS}]",
             "load $made",
             f"cellname rename $made {name}",
             f"gds write {folder}/{name}.gds",
@@ -40,18 +41,22 @@ def _magic_script(requests, folder):
 
 
 def generate(requests, cache=CACHE, kit=None):
-    """Make each (kind, finger width, l, nf) in the cache; return their GDS paths."""
+    """Make each (kind, finger width, l, nf[, guard]) in the cache; return their GDS paths.
+
+    With guard 0 the device has no tap ring of its own, and the caller draws one.
+    """
     kit = kit or tech.kit()
     cache = Path(cache)
     cache.mkdir(parents=True, exist_ok=True)
     paths = {}
     missing = []
-    for kind, w, l, nf in requests:
-        name = cell_name(kind, w, l, nf)
+    for request in requests:
+        kind, w, l, nf, guard = (tuple(request) + (1,))[:5]
+        name = cell_name(kind, w, l, nf, guard)
         path = cache / f"{name}.gds"
-        paths[(kind, w, l, nf)] = path
+        paths[tuple(request)] = path
         if not path.is_file() and name not in [m[0] for m in missing]:
-            missing.append((name, kind, w, l, nf))
+            missing.append((name, kind, w, l, nf, guard))
     if not missing:
         return paths
 
@@ -89,13 +94,14 @@ class DeviceCell:
             raise DeviceError(f"{path}: no diffusion")
         self.diff = diff.bbox()
         self.bbox = self.cell.bbox()
-        self.ring = self._region(tech.TAP).bbox()
+        tap = self._region(tech.TAP)
+        self.ring = None if tap.is_empty() else tap.bbox()
 
         # sort first metal into strips, gate pads and the body bar on the ring
         self.strips, self.gate_pads, self.body_bars = [], [], []
         for box in self._region(tech.MET1).each():
             box = box.bbox()
-            if box.bottom <= self.ring.bottom + 100:
+            if self.ring and box.bottom <= self.ring.bottom + 100:
                 self.body_bars.append(box)
             elif box.bottom >= self.diff.top or box.top <= self.diff.bottom:
                 self.gate_pads.append(box)
@@ -105,10 +111,11 @@ class DeviceCell:
                 raise DeviceError(f"{path}: unexpected first-metal shape {box}")
         self.strips.sort(key=lambda box: box.left)
         self.gate_pads.sort(key=lambda box: box.left)
-        if len(self.strips) < 2 or not self.gate_pads or len(self.body_bars) != 1:
+        bars = 1 if self.ring else 0
+        if len(self.strips) < 2 or not self.gate_pads or len(self.body_bars) != bars:
             raise DeviceError(f"{path}: strips {len(self.strips)}, gate pads {len(self.gate_pads)}, "
                               f"body bars {len(self.body_bars)}")
-        self.body_bar = self.body_bars[0]
+        self.body_bar = self.body_bars[0] if self.body_bars else None
 
     @property
     def top_pads(self):

@@ -1,14 +1,17 @@
 """Device row with routing channels."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from . import devices, netlist, tech
+from .primitives import guard_ring
 from .route import Drawing, um
 
 RING_GAP = um(0.5)
+DEVICE_GAP = um(0.6)
+RING_CLEARANCE = um(0.3)
 TRACK_PITCH = um(0.7)
 RISER_PITCH = um(0.7)
 CHANNEL_CLEARANCE = um(0.6)
@@ -26,7 +29,7 @@ class Placed:
     device: netlist.Device
     cell: devices.DeviceCell
     shift: int
-    risers: dict = field(default_factory=dict)
+    ring: object = None
 
     def moved(self, box):
         return box.moved(self.shift, 0)
@@ -42,7 +45,7 @@ class DeviceRow:
     right end of the row.
     """
 
-    def __init__(self, subckt, order=None, substrate=None, cache=devices.CACHE):
+    def __init__(self, subckt, order=None, substrate=None, rings=False, cache=devices.CACHE):
         self.subckt = subckt
         names = order or [device.name for device in subckt.devices]
         self.devices = [subckt.device(name) for name in names]
@@ -55,7 +58,11 @@ class DeviceRow:
         self.substrate = substrate
         if substrate and substrate not in subckt.ports:
             raise PlaceError(f"{subckt.name}: substrate net {substrate} is not a port")
+        self.rings = rings
         self.cache = cache
+
+    def _in_ring(self, device):
+        return self.rings and device.is_thick
 
     def build(self, path):
         """Draw the row and write it to path as GDS."""
@@ -64,14 +71,15 @@ class DeviceRow:
         top = layout.create_cell(self.subckt.name)
         draw = Drawing(layout, top)
 
-        requests = [(d.kind, round(d.finger_w, 3), d.l, d.nf) for d in self.devices]
+        requests = [(d.kind, round(d.finger_w, 3), d.l, d.nf, 0 if self._in_ring(d) else 1)
+                    for d in self.devices]
         paths = devices.generate(requests, cache=self.cache)
         loaded = {}
         for request in requests:
             if request not in loaded:
                 loaded[request] = devices.DeviceCell(layout, paths[request])
 
-        placed = self._place(top, [loaded[r] for r in requests])
+        placed = self._place(top, draw, [loaded[r] for r in requests])
         self._fill_wells(draw, placed)
         top_nets, bottom_nets = self._connect_devices(draw, placed)
         self._route_channels(draw, placed, top_nets, bottom_nets)
@@ -81,26 +89,74 @@ class DeviceRow:
         print(f"placer: wrote {self.subckt.name} with {len(placed)} devices to {path}")
         return path
 
-    # place devices left to right with rings RING_GAP apart
-    def _place(self, top, cells):
-        placed = []
-        cursor = 0
-        previous = None
+    # group neighbours that share one guard ring
+    def _slots(self, cells):
+        slots = []
         for device, cell in zip(self.devices, cells):
-            gap = RING_GAP
-            if previous and (previous.device.kind != device.kind or previous.device.body != device.body):
-                gap = um(tech.WELL_SPACING) + (previous.cell.bbox.right - previous.cell.ring.right) \
-                    + (cell.ring.left - cell.bbox.left)
-            shift = cursor + (gap if previous else 0) - cell.ring.left
-            top.insert(db.CellInstArray(cell.cell.cell_index(), db.Trans(shift, 0)))
-            previous = Placed(device, cell, shift)
-            placed.append(previous)
-            cursor = shift + cell.ring.right
+            last = slots[-1] if slots else None
+            if (self._in_ring(device) and last and last["ring"] and last["kind"] == device.kind
+                    and last["body"] == device.body):
+                last["members"].append((device, cell))
+            else:
+                slots.append({"ring": self._in_ring(device), "kind": device.kind, "body": device.body,
+                              "members": [(device, cell)]})
+        return slots
+
+    # place devices left to right, drawing a guard ring round each group
+    def _place(self, top, draw, cells):
+        placed = []
+        cursor = None
+        previous = None
+        for slot in self._slots(cells):
+            if slot["ring"]:
+                # bare devices side by side inside one ring
+                members = []
+                x = 0
+                for device, cell in slot["members"]:
+                    shift = x - cell.bbox.left
+                    members.append(Placed(device, cell, shift))
+                    x = shift + cell.bbox.right + DEVICE_GAP
+                inner = db.Box(0, min(m.cell.bbox.bottom for m in members),
+                               x - DEVICE_GAP, max(m.cell.bbox.top for m in members)).enlarged(
+                                   RING_CLEARANCE, RING_CLEARANCE)
+                trial = guard_ring.Ring("p", inner.enlarged(guard_ring.TAP_WIDTH, guard_ring.TAP_WIDTH), inner,
+                                        inner.enlarged(guard_ring.TAP_WIDTH + guard_ring.THICK_ENCLOSURE,
+                                                       guard_ring.TAP_WIDTH + guard_ring.THICK_ENCLOSURE))
+                left_edge, right_edge = trial.well.left, trial.well.right
+            else:
+                device, cell = slot["members"][0]
+                members = [Placed(device, cell, 0)]
+                left_edge, right_edge = cell.bbox.left, cell.bbox.right
+                left_ring = cell.ring.left
+
+            # space this slot from the one before
+            if previous is None:
+                offset = -left_edge
+            elif not slot["ring"] and not previous["ring"] and previous["kind"] == slot["kind"] \
+                    and previous["body"] == slot["body"]:
+                offset = previous["ring_right"] + RING_GAP - left_ring
+            else:
+                offset = previous["right"] + um(tech.WELL_SPACING) - left_edge
+
+            for member in members:
+                member.shift += offset
+                top.insert(db.CellInstArray(member.cell.cell.cell_index(), db.Trans(member.shift, 0)))
+                placed.append(member)
+            if slot["ring"]:
+                ring = guard_ring.draw(draw, inner.moved(offset, 0), "n" if slot["kind"].startswith("p") else "p",
+                                       thick=True)
+                for member in members:
+                    member.ring = ring
+            previous = {"ring": slot["ring"], "kind": slot["kind"], "body": slot["body"],
+                        "right": right_edge + offset,
+                        "ring_right": (members[-1].cell.ring.right + offset) if not slot["ring"] else None}
         return placed
 
     # merge wells, thick-oxide marker and ring implant of neighbours on one body
     def _fill_wells(self, draw, placed):
         for left, right in zip(placed, placed[1:]):
+            if left.ring or right.ring:
+                continue
             if left.device.kind != right.device.kind or left.device.body != right.device.body:
                 continue
             if left.device.is_pmos:
@@ -158,11 +214,20 @@ class DeviceRow:
                 if not bar.left <= x_gate <= bar.right:
                     raise PlaceError(f"{device.name}: gate riser at {x_gate} misses its gate bar {bar}")
                 draw.box(tech.MET1, bar.left, bar.bottom, bar.right, bar.top)
-                draw.via_stack(x_gate, _snap(bar.center().y), 1, 3)
-                top_nets.setdefault(device.gate, []).append((x_gate, _snap(bar.center().y)))
 
-            # body bar drops to the lower channel
-            bar = item.moved(cell.body_bar)
+                # push the via pads away from the diffusion to keep strap spacing
+                half = draw.pad_size(2) // 2
+                y_gate = bar.bottom + half if bar.bottom >= diff.top else bar.top - half
+                draw.via_stack(x_gate, _snap(y_gate), 1, 3)
+                top_nets.setdefault(device.gate, []).append((x_gate, _snap(y_gate)))
+
+            # body bar drops to the lower channel, once for each ring
+            if item.ring is not None:
+                if any(other.ring is item.ring for other in placed[:placed.index(item)]):
+                    continue
+                bar = item.ring.bottom_strap
+            else:
+                bar = item.moved(cell.body_bar)
             if not bar.left <= x_body <= bar.right:
                 raise PlaceError(f"{device.name}: body riser at {x_body} misses its body bar {bar}")
             y_body = _snap(bar.center().y)
@@ -172,7 +237,7 @@ class DeviceRow:
 
     # fourth-metal tracks, risers and end columns
     def _route_channels(self, draw, placed, top_nets, bottom_nets):
-        boxes = [item.moved(item.cell.bbox) for item in placed]
+        boxes = [item.ring.well if item.ring else item.moved(item.cell.bbox) for item in placed]
         row = db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
                      max(b.right for b in boxes), max(b.top for b in boxes))
         both = [net for net in top_nets if net in bottom_nets]
