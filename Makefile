@@ -7,11 +7,12 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CELLS := cascode_mirror current_switch ring_island
+THICK_CELLS := cascode_mirror ring_island
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard kisquench/*.py)
 
-.PHONY: all netlists layouts signoff test pytest sizing clean
+.PHONY: all netlists layouts check-rings signoff test pytest sizing clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -41,13 +42,19 @@ build/gds/current_switch.gds: build/netlist/current_switch.spice kisquench/primi
 build/gds/ring_island.gds: build/netlist/ring_island.spice kisquench/primitives/guard_ring.py $(LIBRARY)
 	$(PYTHON) -m kisquench.primitives.guard_ring $< $@
 
+# run the closure check on every cell with thick devices, and fail if any fails
+check-rings: $(THICK_CELLS:%=build/gds/%.gds)
+	@status=0; for cell in $(THICK_CELLS); do \
+	  $(PYTHON) -m kisquench.rings build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
+
 signoff: netlists layouts
 	signoff run signoff/kisquench.toml
 
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-test: pytest signoff
+test: pytest check-rings signoff
 
 sizing:
 	$(PYTHON) -m kisquench.sizing

@@ -59,8 +59,8 @@ def check(gds, cell_name):
         elif not polygon.is_box():
             problems.append(f"open ring: strapped tap at {_where(polygon.bbox(), dbu)} has no hole")
 
-    # thick-oxide diffusion, the tap aside
-    thick = (regions["diffusion"] & regions["thick-oxide marker"]) - regions["tap"]
+    # thick-oxide diffusion
+    thick = regions["diffusion"] & regions["thick-oxide marker"]
     inner = db.Region()
     for hole in holes:
         inner.insert(hole)
