@@ -186,11 +186,20 @@ class DeviceRow:
             strips = [item.moved(box) for box in cell.strips]
             diff = item.moved(cell.diff)
             centre = (diff.left + diff.right) // 2
-            x_gate = _snap(centre)
             sources, drains = strips[0::2], strips[1::2]
-            x_source = min(_mid(sources[0]), x_gate - RISER_PITCH)
+            bars = [self._gate_bar(item, pads) for pads in (cell.top_pads, cell.bottom_pads) if pads]
+
+            # one gate riser over the centre, or, where a bar misses the centre
+            # (two fingers contacted on opposite sides), the top bar rises and
+            # the bottom bar falls, each from its own pad
+            x_gate = _snap(centre)
+            split = any(not bar.left <= x_gate <= bar.right for bar in bars)
+            if split:
+                x_gate = _snap(bars[0].center().x)
+            x_falling = [_snap(bar.center().x) for bar in bars if split and bar.top <= diff.bottom]
+            x_source = min([_mid(sources[0]), x_gate - RISER_PITCH] + [x - RISER_PITCH for x in x_falling])
             x_drain = max(_mid(drains[-1]), x_gate + RISER_PITCH)
-            x_body = x_gate + RISER_PITCH
+            x_body = max([x_gate] + x_falling) + RISER_PITCH
             y_source = diff.bottom + STRAP_INSET
             y_drain = diff.top - STRAP_INSET
             strap = draw.pad_size(2) - um(0.05)
@@ -206,20 +215,19 @@ class DeviceRow:
                 top_nets.setdefault(net, []).append((x_end, y))
 
             # gate bars above and below the diffusion
-            for pads in (cell.top_pads, cell.bottom_pads):
-                if not pads:
-                    continue
-                pads = [item.moved(box) for box in pads]
-                bar = db.Box(min(p.left for p in pads), pads[0].bottom, max(p.right for p in pads), pads[0].top)
-                if not bar.left <= x_gate <= bar.right:
-                    raise PlaceError(f"{device.name}: gate riser at {x_gate} misses its gate bar {bar}")
+            for bar in bars:
+                falls = split and bar.top <= diff.bottom
+                x = _snap(bar.center().x) if falls else x_gate
+                if not bar.left <= x <= bar.right:
+                    raise PlaceError(f"{device.name}: gate riser at {x} misses its gate bar {bar}")
                 draw.box(tech.MET1, bar.left, bar.bottom, bar.right, bar.top)
 
                 # push the via pads away from the diffusion to keep strap spacing
                 half = draw.pad_size(2) // 2
                 y_gate = bar.bottom + half if bar.bottom >= diff.top else bar.top - half
-                draw.via_stack(x_gate, _snap(y_gate), 1, 3)
-                top_nets.setdefault(device.gate, []).append((x_gate, _snap(y_gate)))
+                draw.via_stack(x, _snap(y_gate), 1, 3)
+                nets = bottom_nets if falls else top_nets
+                nets.setdefault(device.gate, []).append((x, _snap(y_gate)))
 
             # body bar drops to the lower channel, once for each ring
             if item.ring is not None:
@@ -234,6 +242,11 @@ class DeviceRow:
             draw.via_stack(x_body, y_body, 1, 3)
             bottom_nets.setdefault(device.body, []).append((x_body, y_body))
         return top_nets, bottom_nets
+
+    @staticmethod
+    def _gate_bar(item, pads):
+        pads = [item.moved(box) for box in pads]
+        return db.Box(min(p.left for p in pads), pads[0].bottom, max(p.right for p in pads), pads[0].top)
 
     # fourth-metal tracks, risers and end columns
     def _route_channels(self, draw, placed, top_nets, bottom_nets):

@@ -7,8 +7,8 @@ E {}
 T {Cascoded current mirror, thick pMOS} 0 -320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1
 L=1
-W=4
-nf=2
+W=20
+nf=4
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -19,8 +19,8 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=lM12 lab=N1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lM13 lab=VDDH}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=M3
 L=1
-W=4
-nf=2
+W=20
+nf=4
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -31,8 +31,8 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=lM32 lab=IREF}
 C {devices/lab_pin.sym} 220 0 0 1 {name=lM33 lab=VDDH}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=M2
 L=1
-W=4
-nf=2
+W=20
+nf=4
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -43,8 +43,8 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=lM22 lab=N1}
 C {devices/lab_pin.sym} 420 0 0 1 {name=lM23 lab=VDDH}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=M4
 L=1
-W=4
-nf=2
+W=20
+nf=4
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X

@@ -7,16 +7,16 @@ E {}
 T {Differential current switch} 0 -260 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
-W=16
-nf=4
+W=10
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 1 {name=M2
 L=0.15
-W=16
-nf=4
+W=10
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
