@@ -24,6 +24,7 @@ You need these tools on your PATH, and the sky130A kit under `$PDK_ROOT`.
 |---|---|
 | `make` | builds every netlist and layout, then runs `signoff run signoff/kisquench.toml` |
 | `make test` | runs the pytest suite, builds every cell and runs sign-off whole |
+| `make check-rings` | runs the guard-ring closure check, `python -m kisquench.rings GDS CELL`, on every cell with thick devices |
 | `make sizing` | runs `python -m kisquench.sizing` and rewrites `doc/sizing.rst` |
 
 Netlists go to `build/netlist/` and layouts to `build/gds/`. Neither is committed.
@@ -34,7 +35,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is s
 
 | cell | contents | supplies |
 |---|---|---|
-| `cascode_mirror` | one reference and one cascoded output in thick pMOS | VDDH, VSS |
-| `current_switch` | one differential pMOS switch pair | VDD |
+| `cascode_mirror` | one reference and one cascoded output, four pfet_g5v0d10v5 of 20/1 um in one n+ guard ring | VDDH, VSS |
+| `current_switch` | one differential pair of pfet_01v8 switches, 10/0.15 um each | VDD |
+| `ring_island` | one nfet_g5v0d10v5 in a p+ ring and one pfet_g5v0d10v5 in an n+ ring | VDDH, VSS |
 
 The specification is in `signoff/kisquench.limits.toml`, a locked copy that you must never edit. The sizing report is `doc/sizing.rst`, and `doc/design_review.rst` lists the findings of the plan's review and what covers each.
