@@ -6,7 +6,7 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-CELLS := cascode_mirror current_switch ring_island
+CELLS := cascode_mirror current_switch ring_island tiler_demo
 THICK_CELLS := cascode_mirror ring_island
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -41,6 +41,9 @@ build/gds/current_switch.gds: build/netlist/current_switch.spice kisquench/primi
 
 build/gds/ring_island.gds: build/netlist/ring_island.spice kisquench/primitives/guard_ring.py $(LIBRARY)
 	$(PYTHON) -m kisquench.primitives.guard_ring $< $@
+
+build/gds/tiler_demo.gds: build/netlist/tiler_demo.spice kisquench/primitives/tiler.py $(LIBRARY)
+	$(PYTHON) -m kisquench.primitives.tiler $< $@
 
 # run the closure check on every cell with thick devices, and fail if any fails
 check-rings: $(THICK_CELLS:%=build/gds/%.gds)

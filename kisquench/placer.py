@@ -80,6 +80,7 @@ class DeviceRow:
                 loaded[request] = devices.DeviceCell(layout, paths[request])
 
         placed = self._place(top, draw, [loaded[r] for r in requests])
+        self.placed = placed
         self._fill_wells(draw, placed)
         top_nets, bottom_nets = self._connect_devices(draw, placed)
         self._route_channels(draw, placed, top_nets, bottom_nets)

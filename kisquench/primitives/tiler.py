@@ -1,0 +1,82 @@
+"""Dummy-padded tiler: N unit devices in a row with one dummy at each end."""
+
+import sys
+from dataclasses import dataclass, replace
+
+from .. import netlist
+from ..placer import DeviceRow
+
+
+class TileError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Slot:
+    index: int
+    x: int
+    dummy: bool
+
+
+def plan(count, pitch):
+    """Return the count + 2 slots of a row: a dummy, count units, a dummy, at a fixed pitch."""
+    if count < 1:
+        raise TileError(f"a row needs at least one unit, not {count}")
+    if pitch <= 0:
+        raise TileError(f"the pitch must be positive, not {pitch}")
+    last = count + 1
+    return [Slot(index, index * pitch, index in (0, last)) for index in range(count + 2)]
+
+
+def with_dummies(subckt, units, tie):
+    """Return a copy of subckt with a dummy of the first unit at each end, and the placing order.
+
+    A dummy has its drain, gate, source and body all on the net tie, so LVS drops it.
+    """
+    if not units:
+        raise TileError(f"{subckt.name}: no unit devices given")
+    if tie not in subckt.ports:
+        raise TileError(f"{subckt.name}: tie net {tie} is not a port")
+    devices = [subckt.device(name) for name in units]
+    first = devices[0]
+    for device in devices[1:]:
+        if (device.kind, device.w, device.l, device.nf) != (first.kind, first.w, first.l, first.nf):
+            raise TileError(f"{subckt.name}: {device.name} differs in size from {first.name}")
+    dummies = [replace(first, name=name, drain=tie, gate=tie, source=tie, body=tie)
+               for name in ("XDUMMYL", "XDUMMYR")]
+    others = [d for d in subckt.devices if d not in devices]
+    padded = replace(subckt, devices=[dummies[0], *devices, dummies[1], *others])
+    order = ["XDUMMYL", *[d.name for d in devices], "XDUMMYR", *[d.name for d in others]]
+    return padded, order
+
+
+def check(placed, count):
+    """Check that the first count + 2 placed devices sit on the tiler's plan; return the pitch."""
+    row = placed[:count + 2]
+    if len(row) != count + 2:
+        raise TileError(f"row has {len(row)} devices, the plan needs {count + 2}")
+    pitch = row[1].shift - row[0].shift
+    origin = row[0].shift
+    for slot, item in zip(plan(count, pitch), row):
+        dummy = item.device.name.startswith("XDUMMY")
+        if item.shift - origin != slot.x or dummy != slot.dummy:
+            raise TileError(f"{item.device.name} at {item.shift - origin} does not fit slot {slot}")
+    return pitch
+
+
+def build(schematic, gds, name="tiler_demo", tie="VDD", substrate="VSS"):
+    """Lay out the unit devices of schematic between two dummies tied to tie."""
+    subckt = netlist.read(schematic, name)
+    units = [d.name for d in subckt.devices]
+    padded, order = with_dummies(subckt, units, tie)
+    row = DeviceRow(padded, order=order, substrate=substrate)
+    row.build(gds)
+    pitch = check(row.placed, len(units))
+    print(f"tiler: {len(units)} units and 2 dummies at a pitch of {pitch / 1000:.3f} um")
+    return gds
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: python -m kisquench.primitives.tiler NETLIST GDS")
+    build(sys.argv[1], sys.argv[2])

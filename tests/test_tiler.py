@@ -1,0 +1,82 @@
+"""Tiler tests: dummy count, end positions and the check of a placed row."""
+
+from dataclasses import dataclass
+
+import pytest
+
+from kisquench import netlist
+from kisquench.primitives import tiler
+
+PITCH = 2600
+
+
+@pytest.mark.parametrize("count", [1, 8])
+def test_plan_puts_one_dummy_at_each_end(count):
+    print(f"tiler: planning {count} unit(s)")
+    slots = tiler.plan(count, PITCH)
+    assert len(slots) == count + 2
+    assert [slot.index for slot in slots if slot.dummy] == [0, count + 1]
+    assert slots[0].x == 0 and slots[-1].x == (count + 1) * PITCH
+    units = [slot.x for slot in slots if not slot.dummy]
+    assert units == [PITCH * (i + 1) for i in range(count)]
+
+
+@pytest.mark.parametrize("count, pitch", [(0, PITCH), (-1, PITCH), (4, 0)])
+def test_plan_refuses_bad_input(count, pitch):
+    with pytest.raises(tiler.TileError):
+        tiler.plan(count, pitch)
+
+
+def _subckt(count):
+    lines = [f".subckt demo {' '.join(f'D{i}' for i in range(count))} G VDD"]
+    lines += [f"XM{i} D{i} G VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1" for i in range(count)]
+    return netlist.parse("\n".join(lines + [".ends"]), "demo")
+
+
+@pytest.mark.parametrize("count", [1, 8])
+def test_dummies_are_tied_and_at_the_ends(count):
+    print(f"tiler: padding {count} unit(s)")
+    subckt = _subckt(count)
+    padded, order = tiler.with_dummies(subckt, [d.name for d in subckt.devices], "VDD")
+    assert order[0] == "XDUMMYL" and order[count + 1] == "XDUMMYR"
+    assert len(padded.devices) == count + 2
+    for name in ("XDUMMYL", "XDUMMYR"):
+        dummy = padded.device(name)
+        assert {dummy.drain, dummy.gate, dummy.source, dummy.body} == {"VDD"}
+        assert (dummy.kind, dummy.w, dummy.l) == ("pfet_01v8", 2.0, 0.5)
+    assert len(subckt.devices) == count, "the schematic's own subcircuit must stay unpadded"
+
+
+def test_dummies_refuse_bad_input():
+    subckt = _subckt(2)
+    with pytest.raises(tiler.TileError, match="not a port"):
+        tiler.with_dummies(subckt, ["XM0", "XM1"], "VSS")
+    with pytest.raises(tiler.TileError, match="no unit"):
+        tiler.with_dummies(subckt, [], "VDD")
+    subckt.devices[1].w = 4.0
+    with pytest.raises(tiler.TileError, match="differs in size"):
+        tiler.with_dummies(subckt, ["XM0", "XM1"], "VDD")
+
+
+@dataclass
+class _Placed:
+    device: object
+    shift: int
+
+
+def _row(names, shifts):
+    return [_Placed(netlist.Device(n, "sky130_fd_pr__pfet_01v8", "D", "G", "S", "B", 2, 0.5), s)
+            for n, s in zip(names, shifts)]
+
+
+def test_check_accepts_the_plan_and_refuses_a_shifted_or_swapped_row():
+    names = ["XDUMMYL", "XM0", "XM1", "XDUMMYR"]
+    assert tiler.check(_row(names, [100, 100 + PITCH, 100 + 2 * PITCH, 100 + 3 * PITCH]), 2) == PITCH
+    # the right dummy one grid step out of its slot
+    with pytest.raises(tiler.TileError, match="XDUMMYR"):
+        tiler.check(_row(names, [100, 100 + PITCH, 100 + 2 * PITCH, 100 + 3 * PITCH + 5]), 2)
+    # a unit where a dummy belongs
+    with pytest.raises(tiler.TileError, match="XDUMMYR at 5200 does not fit"):
+        tiler.check(_row(["XDUMMYL", "XM0", "XDUMMYR", "XM1"], [0, PITCH, 2 * PITCH, 3 * PITCH]), 2)
+    with pytest.raises(tiler.TileError, match="plan needs"):
+        tiler.check(_row(names[:3], [0, PITCH, 2 * PITCH]), 2)
