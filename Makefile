@@ -6,8 +6,8 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-CELLS := cascode_mirror current_switch ring_island tiler_demo
-THICK_CELLS := cascode_mirror ring_island
+CELLS := cascode_mirror current_switch ring_island tiler_demo level_shifter
+THICK_CELLS := cascode_mirror ring_island level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard kisquench/*.py)
@@ -44,6 +44,9 @@ build/gds/ring_island.gds: build/netlist/ring_island.spice kisquench/primitives/
 
 build/gds/tiler_demo.gds: build/netlist/tiler_demo.spice kisquench/primitives/tiler.py $(LIBRARY)
 	$(PYTHON) -m kisquench.primitives.tiler $< $@
+
+build/gds/level_shifter.gds: build/netlist/level_shifter.spice kisquench/primitives/level_shifter.py $(LIBRARY)
+	$(PYTHON) -m kisquench.primitives.level_shifter $< $@
 
 # run the closure check on every cell with thick devices, and fail if any fails
 check-rings: $(THICK_CELLS:%=build/gds/%.gds)

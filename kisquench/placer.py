@@ -156,6 +156,8 @@ class DeviceRow:
     # merge wells, thick-oxide marker and ring implant of neighbours on one body
     def _fill_wells(self, draw, placed):
         for left, right in zip(placed, placed[1:]):
+            if left.ring is not None and left.ring is right.ring:
+                self._fill_between(draw, left, right, tech.HVNTM)
             if left.ring or right.ring:
                 continue
             if left.device.kind != right.device.kind or left.device.body != right.device.body:
@@ -175,8 +177,18 @@ class DeviceRow:
             draw.box(implant, outer[0].right - 1, max(outer[0].bottom, outer[1].bottom),
                      outer[1].left + 1, min(outer[0].top, outer[1].top))
 
+    # bridge a layer that both neighbours draw, across the gap between them
+    def _fill_between(self, draw, left, right, layer):
+        boxes = [self._implant_box(item, layer) for item in (left, right)]
+        if any(box.empty() for box in boxes):
+            return
+        draw.box(layer, boxes[0].right - 1, max(boxes[0].bottom, boxes[1].bottom),
+                 boxes[1].left + 1, min(boxes[0].top, boxes[1].top))
+
     def _implant_box(self, item, implant):
         index = item.cell.layout.find_layer(*implant)
+        if index is None:
+            return db.Box()
         return item.moved(item.cell.cell.bbox_per_layer(index))
 
     # strap sources and drains, join gate pads, and start the risers

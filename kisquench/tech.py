@@ -60,6 +60,7 @@ MET4 = (71, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 HVI = (75, 20)
+HVNTM = (125, 20)
 BOUNDARY = (235, 4)
 
 # label and pin purposes of each routing layer
