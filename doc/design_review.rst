@@ -31,7 +31,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - The reset pulse ends before the sense reports the recharge. The down-shifted sense lags by 1.44 ns to 2.76 ns plus 1.0 ns of level shifter against a fixed 2.5 ns pulse, so a new hold starts every cycle.
      - high
      - The reset timer starts from MR's gate read back through a down shift, and the reset phase ends when the sense reports recovery, with a timeout of about 3.5 ns.
-     - Not built yet. The ``single_pulse`` row of the ``quench`` bench will cover it.
+     - Not built yet. The ``single_pulse`` row of the ``quench`` bench will cover it. The drawn level shifter's delay, extracted, is 0.45 ns to 0.88 ns over the seven corners (``levelshift`` bench in ``signoff run``), within the 1.0 ns assumed here.
    * - 5
      - Wildcards in the pending list hide regressions, for example ``spec:inl*`` also covers ``inl_mc``.
      - high
@@ -56,7 +56,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - The idle cathode floats. MG's leakage at ff 125 C droops it by about 4.5 mV per us until the pixel fires itself, and with VDDH up first the pixel can stay unarmed.
      - medium
      - A long-channel thick pMOS keeper of about 1 uA, and a power-on reset gated by ENABLE once both supplies are valid.
-     - Not built yet. The ``idle_droop`` row and the ``startup`` row in both supply orders will cover it.
+     - Partly. The ``levelshift`` bench brings VDDH up with VDD at 0 V and records the shifter's state: OUTB is at VDDH and OUT, undriven, sits at 0.66 V to 0.88 V, then OUT is driven low once VDD is up with IN low (``signoff run``, all seven corners). That state follows from the 20 fF on OUT, not from the circuit, so the pixel's power-on reset must not rely on it. The ``idle_droop`` row and the ``startup`` row in both supply orders are not built yet.
    * - 10
      - The unit-current budget left out the resistor's own spread. At the res_xhigh_po corners the unit current is about 118 uA and 87 uA.
      - medium
@@ -67,3 +67,28 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - medium
      - MR's gate rises over at least 1 ns and falls fast, and the interlock waits for that edge.
      - Not built yet. The ``kickback`` stretch row of the ``quench`` bench will cover it.
+
+Second review of the plan
+-------------------------
+
+A second review read the plan and the specification and found two more cases. Nothing was simulated in that review. The table gives each case that held, with the run that showed it and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Every sign-off corner moves VDD and VDDH together, so VDD = 1.62 V against VDDH = 3.6 V is never run. There the thick pull-ups of the level shifter get more overdrive while the pull-downs keep 1.62 V of gate drive. In an ngspice probe of the schematic at ss -40 C, run while sizing and not kept, a shifter with 2/0.5 um pull-downs and 1/0.5 um pull-ups flips in 1.8 ns at 3.0 V and does not flip within 5 ns at 3.6 V.
+     - high
+     - The pull-downs are 8/0.5 um against 1/0.5 um pull-ups, four times the ratio that failed. The project's own row ``level_shift_cross`` runs the ``levelshift`` bench at ss and ff, both temperatures, with VDDH at 3.0 V and 3.6 V, against the 1.0 ns of ``level_shift_delay``.
+     - Row ``level_shift_cross`` in ``signoff/kisquench.toml``: worst 0.88 ns at ss 125 C with VDDH 3.0 V, 0.62 ns at ss -40 C with VDDH 3.6 V, extracted. The fault ``level_shifter_weak`` (2 um pull-downs) fails it with 6.9 ns at ss -40 C and 3.6 V. The ``quench``, ``enable`` and ``startup`` benches at the crossed supplies are not built yet.
+   * - S2
+     - The pixel's thick down shift runs from VDD, so its pMOS source is at VDD. In an n-well ring tied to VDDH, powering VDD first forward-biases that source into the unpowered well, feeds VDDH from VDD and injects into the substrate in every pixel.
+     - high
+     - The pMOS of each thick inverter powered from VDD gets its own n-well inside a closed n+ ring tied to VDD. The startup bench in the VDD-first order also measures the current from VDD into VDDH.
+     - Not built yet. The rule stands in the pixel's row of ``signoff/pending`` until the pixel and its ``startup`` bench are built.

@@ -38,5 +38,15 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is s
 | `cascode_mirror` | one reference and one cascoded output, four pfet_g5v0d10v5 of 20/1 um in one n+ guard ring | VDDH, VSS |
 | `current_switch` | one differential pair of pfet_01v8 switches, 10/0.15 um each | VDD |
 | `ring_island` | one nfet_g5v0d10v5 in a p+ ring and one pfet_g5v0d10v5 in an n+ ring | VDDH, VSS |
+| `tiler_demo` | four pfet_01v8 units of 2/0.5 um between two dummies tied to VDD, placed by the tiler | VDD, VSS |
+| `level_shifter` | 1.8 V to 3.3 V shifter: a thin inverter on VDD for the complement, 8/0.5 um thick pull-downs in a p+ ring, cross-coupled 1/0.5 um thick pull-ups in an n+ ring | VDD, VDDH, VSS |
+
+## Benches
+
+| bench | cell | what it prints |
+|---|---|---|
+| `levelshift` (`benches/levelshift.sp`) | `level_shifter` | `delay_ns`, the worse of the rising and falling 50 % delays into 20 fF with 50 ps input edges; `powerup_out_v` and `powerup_outb_v`, the outputs with VDDH up and VDD at 0 V |
+
+To see what a bench prints at one corner while you work, run for example `signoff sim signoff/kisquench.toml levelshift --corner ss_hot --schematic`. Leave out `--schematic` to simulate the extracted layout.
 
 The specification is in `signoff/kisquench.limits.toml`, a locked copy that you must never edit. The sizing report is `doc/sizing.rst`, and `doc/design_review.rst` lists the findings of the plan's review and what covers each.
