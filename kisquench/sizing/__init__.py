@@ -1,0 +1,1 @@
+"""Sizing of the summing output and its bias mirror."""

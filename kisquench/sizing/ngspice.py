@@ -1,0 +1,223 @@
+"""Corners, devices and ngspice runs for sizing."""
+
+import math
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from kisquench import tech
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+BUILD = ROOT / "build" / "sizing"
+REPORT = ROOT / "doc" / "sizing.rst"
+COMMAND = "python -m kisquench.sizing"
+
+NGSPICE_TIMEOUT = 300
+PARALLEL_RUNS = 4
+FINGER_MAX = 5.0
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    temp: float
+    vdd: float
+    vddh: float
+
+
+CORNERS = (
+    Corner("ss_cold", "ss", -40, 1.62, 3.0),
+    Corner("ss_hot", "ss", 125, 1.62, 3.0),
+    Corner("ff_cold", "ff", -40, 1.98, 3.6),
+    Corner("ff_hot", "ff", 125, 1.98, 3.6),
+)
+TYPICAL = Corner("tt", "tt", 27, 1.8, 3.3)
+ALL_CORNERS = CORNERS + (TYPICAL,)
+
+
+def corner_named(name):
+    for corner in ALL_CORNERS:
+        if corner.name == name:
+            return corner
+    raise SizingError(f"unknown corner {name!r}, known are {', '.join(c.name for c in ALL_CORNERS)}")
+
+
+@dataclass(frozen=True)
+class Mos:
+    model: str
+    w: float
+    l: float
+    nf: int = 1
+
+    @property
+    def finger_w(self):
+        return self.w / self.nf
+
+    @property
+    def area(self):
+        return self.w * self.l
+
+    @property
+    def label(self):
+        return f"{self.w:g}/{self.l:g}"
+
+    def instance(self, name, drain, gate, source, body):
+        return (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{self.model} "
+                f"W={self.w:g} L={self.l:g} nf={self.nf}")
+
+    def param(self, name, key):
+        return f"@m.x{name}.msky130_fd_pr__{self.model}[{key}]"
+
+
+def even_fingers(width, most=FINGER_MAX):
+    nf = 2
+    while width / nf > most:
+        nf += 2
+    return nf
+
+
+def pfet(width, length):
+    return Mos("pfet_01v8", width, length, even_fingers(width))
+
+
+def thick_pfet(width, length, nf):
+    return Mos("pfet_g5v0d10v5", width, length, nf)
+
+
+def tag(value):
+    return f"{value:g}".replace(".", "p").replace("-", "m")
+
+
+# margin verdicts
+
+def check_margin(value, minimum=0.0):
+    """True when the margin meets the minimum, False when it does not."""
+    if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"margin {value!r} is not a number, so it cannot be judged")
+    return value >= minimum
+
+
+def verdict(value, minimum=0.0):
+    return "PASS" if check_margin(value, minimum) else "FAIL"
+
+
+def worst(margins):
+    """Least margin and its key, from a mapping or from (key, margin) pairs."""
+    pairs = list(margins.items()) if hasattr(margins, "items") else list(margins)
+    if not pairs:
+        raise SizingError("no margins to take the worst of")
+    for key, value in pairs:
+        check_margin(value)
+    key, value = min(pairs, key=lambda pair: pair[1])
+    return key, value
+
+
+# models and ngspice
+
+def model_library():
+    expected = tech.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    try:
+        kit = tech.kit()
+    except tech.KitError as error:
+        raise SizingError(f"model file {expected} is missing ({error})") from None
+    if not kit.model_lib.is_file():
+        raise SizingError(f"model file {kit.model_lib} is missing")
+    return kit.model_lib
+
+
+def header(title, library, corner):
+    return [f"* kisquench sizing {title}",
+            f'.lib "{library}" {corner.section}',
+            f".temp {corner.temp:g}"]
+
+
+def control(*blocks):
+    """Control section that prints each block of values between markers."""
+    lines = [".control", "set num_threads=1"]
+    for commands, names in blocks:
+        lines += commands
+        lines.append("echo @@begin")
+        lines += [f"print {name}" for name in names]
+        lines.append("echo @@end")
+    return lines + [".endc", ".end"]
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RESULT_LINE = re.compile(rf"^(\S+)\s*=\s*({NUMBER})$")
+
+
+def parse_results(text, names):
+    """Values of names printed between the markers of an ngspice log."""
+    values = {}
+    inside = False
+    blocks = 0
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line == "@@begin":
+            if inside:
+                raise SizingError("ngspice output has a result block that never ends")
+            inside = True
+            blocks += 1
+            continue
+        if line == "@@end":
+            if not inside:
+                raise SizingError("ngspice output ends a result block it never began")
+            inside = False
+            continue
+        if not inside or not line:
+            continue
+        match = RESULT_LINE.match(line)
+        if not match:
+            raise SizingError(f"cannot read ngspice result line {line!r}")
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise SizingError(f"ngspice result {line!r} is not finite")
+        values[match.group(1).lower()] = value
+    if inside:
+        raise SizingError("ngspice output has a result block that never ends")
+    if not blocks:
+        raise SizingError("ngspice output has no result block")
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        shown = ", ".join(missing[:4]) + (" ..." if len(missing) > 4 else "")
+        raise SizingError(f"ngspice output lacks {len(missing)} value(s): {shown}")
+    return {name: values[name.lower()] for name in names}
+
+
+def run_ngspice(name, lines, names, timeout=NGSPICE_TIMEOUT):
+    folder = BUILD / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    started = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SizingError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"ngspice run {name} timed out after {timeout} s") from None
+    log = folder / "ngspice.log"
+    log.write_text(result.stdout + "\n" + result.stderr)
+    if result.returncode != 0:
+        raise SizingError(f"ngspice run {name} exited with {result.returncode}, see {log}")
+    try:
+        values = parse_results(result.stdout, names)
+    except SizingError as error:
+        raise SizingError(f"ngspice run {name}: {error}, see {log}") from None
+    print(f"sizing: {name} done in {time.monotonic() - started:.1f} s", flush=True)
+    return values
+
+
+def run_all(runs):
+    """Run (name, lines, names) decks, at most PARALLEL_RUNS at once."""
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = {name: pool.submit(run_ngspice, name, lines, names) for name, lines, names in runs}
+        return {name: future.result() for name, future in futures.items()}
