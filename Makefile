@@ -7,8 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CELLS := cascode_mirror current_switch ring_island tiler_demo level_shifter
+SCHEMATICS := $(CELLS) pixel
 THICK_CELLS := cascode_mirror ring_island level_shifter
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard kisquench/*.py)
 
@@ -22,16 +23,20 @@ netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 
 # xschem needs its own home folder and an undo store in memory, because parallel calls can otherwise exit with no netlist
+# and it finds the project's own symbols, such as level_shifter.sym, through its user library path
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
 build/netlist/%.spice: xschem/%.sch | $(XSCHEM_HOME)/.xschem
 	@mkdir -p build/netlist/$*.tmp
-	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' -o build/netlist/$*.tmp $<
 	@test -s build/netlist/$*.tmp/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -n "IS MISSING" build/netlist/$*.tmp/$*.spice || { echo "xschem found no symbol for an instance of $*"; exit 1; }
 	mv build/netlist/$*.tmp/$*.spice $@
 	@rm -rf build/netlist/$*.tmp
+
+build/netlist/pixel.spice: xschem/level_shifter.sym xschem/level_shifter.sch
 
 build/gds/cascode_mirror.gds: build/netlist/cascode_mirror.spice kisquench/primitives/mirror.py $(LIBRARY)
 	$(PYTHON) -m kisquench.primitives.mirror $< $@
