@@ -40,13 +40,22 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is s
 | `ring_island` | one nfet_g5v0d10v5 in a p+ ring and one pfet_g5v0d10v5 in an n+ ring | VDDH, VSS |
 | `tiler_demo` | four pfet_01v8 units of 2/0.5 um between two dummies tied to VDD, placed by the tiler | VDD, VSS |
 | `level_shifter` | 1.8 V to 3.3 V shifter: a thin inverter on VDD for the complement, 8/0.5 um thick pull-downs in a p+ ring, cross-coupled 1/0.5 um thick pull-ups in an n+ ring | VDD, VDDH, VSS |
+| `pixel` | actively quenched SPAD front end, schematic only so far: quench switch MG, reset switch MR, keeper, ratioed sense, hold and reset monostables, MR/MG interlock, power-on reset, `level_shifter` and the PULSE buffer | VDD, VDDH, VSS |
 
 ## Benches
 
 | bench | cell | what it prints |
 |---|---|---|
 | `levelshift` (`benches/levelshift.sp`) | `level_shifter` | `delay_ns`, the worse of the rising and falling 50 % delays into 20 fF with 50 ps input edges; `powerup_out_v` and `powerup_outb_v`, the outputs with VDDH up and VDD at 0 V |
+| `quench` (`benches/quench.sp`) | `pixel` | `delay_ns` and `deadtime_ns` of one arrival at VQ = VDD, `pulses` (PULSE rising edges until 50 ns after re-arming), `recovery_ns` for an arrival during the reset phase, `kickback_mv` left on the idle cathode |
+| `vq` (`benches/vq.sp`) | `pixel` | `deadtime_ns` of one arrival at VQ = 0 V |
+| `enable` (`benches/enable.sp`) | `pixel` | `disabled_pulses`, `rearm_ns` (the worse of ENABLE rising inside a reset phase and inside a hold at VQ = 0 V) and `overlap_ns` of MG and MR |
+| `idle` (`benches/idle.sp`) | `pixel` | `droop_pct`, the fall of the armed cathode over 5 us in percent of V_EX |
+
+The pixel benches drive the off-cell diode with the Haitz model in `benches/spad.sp`: a 250 fF junction, a latched avalanche branch of 200 ohm that fires on an arrival pulse only above breakdown and opens below 100 uA, and breakdown at `vbrk` on the cathode at every temperature. Its own tests are in `tests/test_spad.py`. Arrival lists for the count-loss bench are written by `tests/cases/make_arrivals.py` with a fixed seed, and each list says in its first line how it was made.
 
 To see what a bench prints at one corner while you work, run for example `signoff sim signoff/kisquench.toml levelshift --corner ss_hot --schematic`. Leave out `--schematic` to simulate the extracted layout.
+
+Until the pixel is laid out, sign-off judges its rows on the schematic netlist, as the items `ROW/schematic`. The rows themselves stay on the pending list.
 
 The specification is in `signoff/kisquench.limits.toml`, a locked copy that you must never edit. The sizing report is `doc/sizing.rst`, and `doc/design_review.rst` lists the findings of the plan's review and what covers each.
