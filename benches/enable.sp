@@ -71,6 +71,10 @@ let overlap = integ(both_on)
 meas tran overlap_s find overlap at=419n
 let overlap_ns = overlap_s * 1e9
 
-print disabled_pulses rearm_reset_ns rearm_hold_ns rearm_ns overlap_ns
+print disabled_pulses
+print overlap_ns
+print rearm_reset_ns
+print rearm_hold_ns
+print rearm_ns
 .endc
 .end

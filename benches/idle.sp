@@ -1,8 +1,9 @@
 * idle: droop of the armed pixel cathode with no arrival
 *
-* ENABLE rises at 20 ns and the pixel arms. The window starts at 2 us, once the step that MR
-* leaves on the cathode has settled through the keeper, and droop_pct is the fall of the cathode
-* over the next 5 us in percent of V_EX.
+* ENABLE rises at 20 ns and the pixel arms. droop_pct is the lowest cathode level from 1 us to
+* 6 us below VDDH, in percent of V_EX. It is taken against VDDH and not against the level at
+* 1 us, so a leak that settles early is still seen, and a cathode left above VDDH by MR's kick
+* reads 0.
 
 .param vbrk=1.5
 .include $ROOT/benches/spad.sp
@@ -18,16 +19,18 @@ xdut cath pulse vq enable vdd vddh vss pixel
 xspad cath arr on spad vbrk={vbrk}
 cpulse pulse 0 50f
 
-.tran 1n 7u
+.tran 1n 6u
 
 .control
 set num_threads=1
 run
 meas tran vb find v(vbrk_ref) at=1n
 meas tran vh find v(vddh) at=1n
-meas tran v_start find v(cath) at=2u
-meas tran v_low min v(cath) from=2u to=7u
-let droop_pct = (v_start - v_low) / (vh - vb) * 100
+meas tran v_low min v(cath) from=1u to=6u
+let droop_pct = (vh - v_low) / (vh - vb) * 100
+if droop_pct < 0
+  let droop_pct = 0
+end
 print droop_pct
 .endc
 .end

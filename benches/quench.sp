@@ -3,6 +3,7 @@
 * ENABLE rises at 20 ns and the pixel arms. Arrival A at 60 ns gives delay_ns, deadtime_ns and
 * pulses, and the idle cathode after A gives kickback_mv. Arrival B at 140 ns is followed by
 * arrival C, fired once while the reset phase of B recharges the cathode, for recovery_ns.
+* Each figure is printed on its own line, so a failed measure hides no other figure.
 
 .param vbrk=1.5
 .include $ROOT/benches/spad.sp
@@ -54,15 +55,23 @@ let inside = (stamp gt (t_on1 - 1n)) * (stamp lt (t_armed1 + 50n))
 let rising = (now gt before) * inside
 let pulses = mean(rising) * length(rising)
 
-* step left on the idle cathode 40 ns after re-arming
+* step on the idle cathode: the overshoot above VDDH after re-arming, or the step left 40 ns later
+meas tran v_peak max v(cath) from=t_armed1 to=t_armed1+40n
 meas tran v_idle find v(cath) at=t_armed1+40n
 let kickback_mv = abs(v_idle - vh) * 1000
+if (v_peak - vh) * 1000 > kickback_mv
+  let kickback_mv = (v_peak - vh) * 1000
+end
 
 * time C, fired inside the reset phase of B
 meas tran t_on3 when v(on)=0.5 rise=3
 meas tran t_armed3 when v(cath)=$&rearm_v rise=1 td=t_on3
 let recovery_ns = (t_armed3 - t_on3) * 1e9
 
-print delay_ns deadtime_ns pulses recovery_ns kickback_mv
+print delay_ns
+print deadtime_ns
+print pulses
+print recovery_ns
+print kickback_mv
 .endc
 .end
