@@ -5,8 +5,48 @@ import time
 
 from .mirror import cascode_mirror
 from .ngspice import CORNERS, REPORT, ROOT, SizingError, verdict
+from .pixel import (DROOP_LIMIT, LATCH_CURRENT, QUENCH_BUDGET, RECHARGE_BUDGET, hold_checks, pixel_sizing,
+                    worst_check)
 from .report import write_report
 from .unit import MIN_MARGIN, predict_unit_current, unit_cell
+
+
+def print_pixel(sizing):
+    cap = sizing.cap
+    parts = ", ".join(f"{name} {sum(part) * 1e15:.2f} fF" for name, part in cap.parts.items())
+    print(f"sizing: pixel cathode {parts}, total {cap.total * 1e15:.1f} fF with C_J and wiring "
+          f"(AC check {cap.ac_total * 1e15:.1f} fF)")
+
+    # switches against their budgets
+    for kind, times, budget in (("mr", sizing.recharge, RECHARGE_BUDGET), ("mg", sizing.quench, QUENCH_BUDGET)):
+        for key, values in times.items():
+            shown = ", ".join(f"{corner} {value * 1e9:.2f} ns" for corner, value in values.items())
+            drawn = " drawn" if key.endswith("_drawn") else ""
+            print(f"sizing: pixel {kind.upper()} {sizing.switches[key].label}{drawn} {shown}, "
+                  f"{verdict(budget - max(values.values()))}")
+        needed = sizing.required(kind)
+        print(f"sizing: pixel {kind.upper()} needs {needed.label if needed else 'more than every candidate'} for "
+              f"{budget * 1e9:g} ns, drawn {sizing.switches[f'{kind}_drawn'].label}")
+
+    # sense window, hold and keeper
+    for name, point in sizing.points.items():
+        low, high, where = point.window
+        fast, slow = point.holds["fast"], point.holds["slow"]
+        keeper = point.keeper
+        print(f"sizing: pixel {name} window {point.lower:.3f} V to {point.upper:.3f} V, trip {point.trip:.3f} V "
+              f"({where}, {low:+.3f} V, {high:+.3f} V)")
+        print(f"sizing: pixel {name} hold {fast['short'] * 1e9:.2f} ns to {fast['long'] * 1e9:.2f} ns "
+              f"at VQ = VDD, {slow['short'] * 1e9:.1f} ns to {slow['long'] * 1e9:.1f} ns at VQ = 0 V")
+        print(f"sizing: pixel {name} leak {point.leak * 1e9:.3f} nA, keeper {keeper[0.01] * 1e9:.1f} nA at 10 mV, "
+              f"droop {point.droop * 1e3:.3f} mV ({point.droop_ratio * 100:.3f} % of V_EX, "
+              f"{verdict(DROOP_LIMIT - point.droop_ratio)}), keeper at vbrk {keeper['saturated'] * 1e6:.2f} uA "
+              f"({verdict(LATCH_CURRENT - keeper['saturated'])} against I_LATCH)")
+    rows = hold_checks(sizing.holds)
+    for label, corner, idle, value, limit, margin in rows:
+        print(f"sizing: pixel hold {label} {limit * 1e9:g} ns at {corner}, {value * 1e9:.2f} ns ({idle} idle), "
+              f"{verdict(margin)}")
+    label, corner, idle, value, limit, margin = worst_check(rows)
+    print(f"sizing: pixel least hold margin {margin * 100:.0f} % ({label}, {corner})")
 
 
 def main():
@@ -15,7 +55,8 @@ def main():
         cell = unit_cell()
         mirror = cascode_mirror()
         predicted = predict_unit_current("tt")
-        write_report(cell, mirror, predicted)
+        pixel = pixel_sizing()
+        write_report(cell, mirror, predicted, pixel)
     except SizingError as error:
         print(f"sizing: FAIL {error}", file=sys.stderr)
         return 1
@@ -27,6 +68,7 @@ def main():
               f"{margin['switch']:.3f} V, {verdict(min(margin.values()), MIN_MARGIN)}")
     print(f"sizing: mirror {mirror.device.label} nf={mirror.device.nf}, predicted unit current "
           f"{predicted * 1e6:.2f} uA at tt")
+    print_pixel(pixel)
     print(f"sizing: wrote {REPORT.relative_to(ROOT)} in {time.monotonic() - started:.0f} s")
     return 0
 
