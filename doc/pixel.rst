@@ -130,8 +130,8 @@ The figures below come from ``signoff run signoff/kisquench.toml --only spec,fau
      - ss_hot, vbrk 0.5 V
    * - idle_droop
      - at most 1 % of V_EX
-     - 0.0017 %
-     - ss_hot
+     - 0.066 %
+     - ff_hot
    * - switch_overlap
      - 0 ns
      - 0 ns
@@ -146,8 +146,10 @@ The figures below come from ``signoff run signoff/kisquench.toml --only spec,fau
      - ss_hot
    * - kickback (stretch)
      - at most 50 mV
-     - 29.3 mV
-     - ff_hot, vbrk 0.5 V
+     - 36.5 mV
+     - ff_cold, vbrk 0.5 V
+
+``kickback_mv`` is the larger of the cathode's peak above VDDH in the 40 ns after re-arming and the step left at the end of that time. ``droop_pct`` is the lowest cathode level from 1 us to 6 us below VDDH, so a leak that settles early is seen too.
 
 MR's gate rises from 10 % to 90 % of VDDH in 1.10 ns at ff_cold, 1.60 ns at tt and 2.44 ns at ss_hot, and falls in 0.11 ns to 0.19 ns. MR's source-gate voltage reaches 0.5 V from 0.40 ns (ff_cold) to 0.75 ns (ss_hot) after MG's gate has fallen through 0.5 V. These edge figures come from a transient of one arrival at VQ = VDD on the same netlist, run while sizing and not kept as a bench.
 
@@ -158,4 +160,4 @@ Open points
 
 - The benches run on the schematic only. The layout, the crossed-supply rows and the ``powerup`` and ``countloss`` benches come with the pixel layout.
 - A draft power-up transient with VDD up first stopped in ngspice with a time step too small at the moment VDDH began to rise, at tt, ff_hot and ss_cold. The same draft with VDDH first armed the pixel at all three corners. The ``powerup`` bench must find the cause.
-- The sense trip at ss_cold sits near vbrk + I_MR R_D, so an arrival during the reset phase may end either through the timeout or through the quench path described above. Both give one more PULSE edge on the schematic.
+- The sense trips at 1.784 V at ss_cold, only 0.069 V above vbrk + I_MR R_D (``doc/sizing.rst``). An arrival during the reset phase then ends either through the timeout or through the quench path described above, and both give one more PULSE edge on the schematic. The 3 sigma mismatch case of the sense pair belongs to the crossing study, which is not run yet.
