@@ -11,7 +11,7 @@ SCHEMATICS := $(CELLS) pixel
 THICK_CELLS := cascode_mirror ring_island level_shifter
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-LIBRARY := $(wildcard kisquench/*.py)
+LIBRARY := $(wildcard kisquench/*.py kisquench/primitives/*.py)
 
 .PHONY: all netlists layouts check-rings signoff test pytest sizing clean
 .DELETE_ON_ERROR:
@@ -44,11 +44,11 @@ build/gds/cascode_mirror.gds: build/netlist/cascode_mirror.spice kisquench/primi
 build/gds/current_switch.gds: build/netlist/current_switch.spice kisquench/primitives/current_switch.py $(LIBRARY)
 	$(PYTHON) -m kisquench.primitives.current_switch $< $@
 
-build/gds/ring_island.gds: build/netlist/ring_island.spice kisquench/primitives/guard_ring.py $(LIBRARY)
-	$(PYTHON) -m kisquench.primitives.guard_ring $< $@
+build/gds/ring_island.gds: build/netlist/ring_island.spice kisquench/primitives/ring_island.py $(LIBRARY)
+	$(PYTHON) -m kisquench.primitives.ring_island $< $@
 
-build/gds/tiler_demo.gds: build/netlist/tiler_demo.spice kisquench/primitives/tiler.py $(LIBRARY)
-	$(PYTHON) -m kisquench.primitives.tiler $< $@
+build/gds/tiler_demo.gds: build/netlist/tiler_demo.spice kisquench/primitives/tiler_demo.py $(LIBRARY)
+	$(PYTHON) -m kisquench.primitives.tiler_demo $< $@
 
 build/gds/level_shifter.gds: build/netlist/level_shifter.spice kisquench/primitives/level_shifter.py $(LIBRARY)
 	$(PYTHON) -m kisquench.primitives.level_shifter $< $@
@@ -63,7 +63,7 @@ signoff: netlists layouts
 	signoff run signoff/kisquench.toml
 
 pytest: netlists
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 test: pytest check-rings signoff
 

@@ -1,4 +1,4 @@
-* enable: ENABLE cases of the pixel, with the overlap of the quench and reset switches
+* Pixel ENABLE cases and the overlap of the quench and reset switches
 *
 * ENABLE rises at 20 ns and an arrival at 50 ns runs a normal cycle. ENABLE is low from 100 ns to
 * 200 ns while two arrivals come. An arrival at 250 ns is followed by ENABLE falling for 10 ns

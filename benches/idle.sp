@@ -1,4 +1,4 @@
-* idle: droop of the armed pixel cathode with no arrival
+* Pixel idle droop with no arrival
 *
 * ENABLE rises at 20 ns and the pixel arms. droop_pct is the lowest cathode level from 1 us to
 * 6 us below VDDH, in percent of V_EX. It is taken against VDDH and not against the level at

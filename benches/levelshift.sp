@@ -1,9 +1,9 @@
-* levelshift: 1.8 V to 3.3 V level shifter, power-up order and delay into 20 fF
+* Level shifter delay into 20 fF and its power-up state
 *
-* Power-up: VDDH rises first with VDD and IN at 0 V, then VDD rises with IN still at 0 V.
-* Delay: IN then pulses with 50 ps edges, and OUT drives 20 fF.
-* Prints delay_ns, the worse of the rising and falling 50 % delays from IN to OUT,
-* and the output state during and after power-up.
+* VDDH rises first with VDD and IN at 0 V, then VDD rises with IN still at 0 V.
+* IN then pulses with 50 ps edges, and OUT drives 20 fF. The bench prints delay_ns,
+* the worse of the rising and falling 50 % delays from IN to OUT, and the output state
+* during and after power-up.
 
 VDDH vddh 0 PWL(0 0 1n 0 3n {vddh})
 VDD vdd 0 PWL(0 0 10n 0 12n {vdd})

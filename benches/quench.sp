@@ -1,4 +1,4 @@
-* quench: quench delay, shortest dead time, pulse count, recovery and kickback of the pixel
+* Pixel quench delay, dead time, pulse count, recovery and kickback at VQ = VDD
 *
 * ENABLE rises at 20 ns and the pixel arms. Arrival A at 60 ns gives delay_ns, deadtime_ns and
 * pulses, and the idle cathode after A gives kickback_mv. Arrival B at 140 ns is followed by

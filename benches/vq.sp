@@ -1,4 +1,4 @@
-* vq: longest dead time of the pixel, with VQ at 0 V
+* Pixel dead time with VQ at 0 V
 *
 * ENABLE rises at 20 ns and the pixel arms. One arrival at 60 ns starts a hold timed by the
 * fixed current alone, and deadtime_ns runs from onset to the cathode re-armed to 90 % of V_EX.

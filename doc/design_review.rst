@@ -56,7 +56,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - The idle cathode floats. MG's leakage at ff 125 C droops it by about 4.5 mV per us until the pixel fires itself, and with VDDH up first the pixel can stay unarmed.
      - medium
      - A long-channel thick pMOS keeper of about 1 uA, and a power-on reset gated by ENABLE once both supplies are valid.
-     - Partly. The ``levelshift`` bench brings VDDH up with VDD at 0 V and records the shifter's state: OUTB is at VDDH and OUT, undriven, sits at 0.66 V to 0.88 V, then OUT is driven low once VDD is up with IN low (``signoff run``, all seven corners). That state follows from the 20 fF on OUT, not from the circuit, so the pixel's power-on reset must not rely on it. The pixel has a 0.42/20 um thick keeper, and ``idle_droop/schematic`` is at most 0.0017 % of V_EX at all seven corners (``signoff run``, pixel schematic). Its power-on reset gates ENABLE with VDDH and VDD detectors. The ``startup`` row in both supply orders is not built yet, and a draft power-up run with VDD first stopped in ngspice with a time step too small (see ``doc/pixel.rst``).
+     - Partly. The ``levelshift`` bench brings VDDH up with VDD at 0 V and records the shifter's state: OUTB is at VDDH and OUT, undriven, sits at 0.66 V to 0.88 V, then OUT is driven low once VDD is up with IN low (``signoff run``, all seven corners). That state follows from the 20 fF on OUT, not from the circuit, so the pixel's power-on reset must not rely on it. The pixel has a 0.42/20 um thick keeper, and ``idle_droop/schematic`` is at most 0.066 % of V_EX at all seven corners (``signoff run``, pixel schematic). Its power-on reset gates ENABLE with VDDH and VDD detectors. The ``startup`` row in both supply orders is not built yet, and a draft power-up run with VDD first stopped in ngspice with a time step too small (see ``doc/pixel.rst``).
    * - 10
      - The unit-current budget left out the resistor's own spread. At the res_xhigh_po corners the unit current is about 118 uA and 87 uA.
      - medium
@@ -66,7 +66,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - MR turned off by a 200 ps edge kicks a 300 fF cathode by 49 mV to 62 mV, past the 50 mV stretch row.
      - medium
      - MR's gate rises over at least 1 ns and falls fast, and the interlock waits for that edge.
-     - Partly. MR's gate rises over 1.10 ns (ff_cold) to 2.44 ns (ss_hot) from 10 % to 90 %, and the ``kickback`` stretch row on the schematic is at most 29.3 mV (ff_hot, vbrk 0.5 V) (``signoff run``, pixel schematic). The extracted pixel is not built yet.
+     - Partly. MR's gate rises over 1.10 ns (ff_cold) to 2.44 ns (ss_hot) from 10 % to 90 %, and the ``kickback`` stretch row on the schematic is at most 36.5 mV (ff_cold, vbrk 0.5 V) (``signoff run``, pixel schematic). The extracted pixel is not built yet.
 
 Second review of the plan
 -------------------------
@@ -92,3 +92,39 @@ A second review read the plan and the specification and found two more cases. No
      - high
      - The pMOS of each thick inverter powered from VDD gets its own n-well inside a closed n+ ring tied to VDD. The startup bench in the VDD-first order also measures the current from VDD into VDDH.
      - Not built yet. The rule stands in the pixel's row of ``signoff/pending`` until the pixel and its ``startup`` bench are built.
+
+Review of later work
+--------------------
+
+A review of the later changes (placement by floorplan, crossed supplies, the down shift's well, the bias copy into the 1.8 V domain and the sizing script's models) ran ngspice operating points on the combined library in the kit's compatibility mode and read the kit's rule files. It showed four faults. Each row says what covers it, and where that comes with a later step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - A cascode on the sink's side cannot equalise the bias copy. At ss -40 C VBP is 0.31 V for 110 uA while the sink's diode twin sits at 1.03 V to 1.28 V, so an 80/1 um thick sink with such a cascode delivered 5.7 % to 17 % less than its input.
+     - high
+     - The twin is brought down to the sink's drain voltage, by a wide-swing cascode in both branches or by an amplifier on VDDH that servoes the twin's drain to VBP. The copy error must stay under 1 % at the four extreme corners and both resistor corners.
+     - Not built yet. The summing output step adds the copy error and the twin's and sink's V_DS to the sizing report, and the ``mismatch`` rows at ss_cold.
+   * - L2
+     - With VDDH up first and VDD at 0 V, the level shifter's OUT floats at 0.66 V to 0.88 V. Where that reaches MR as on, a 15/0.5 um MR feeds an avalanche at vbrk 1.5 V with 0.75 mA to 1.85 mA, and the first dark count stays latched.
+     - medium-high
+     - MR defaults to off from VDDH alone.
+     - Partly. The pixel schematic holds the level shifter's OUT low with a 0.42/20 um thick pull-down on VDDH, so MR's driver pulls MR's gate to VDDH. A draft transient with VDDH first armed the pixel at tt, ff_hot and ss_cold. The ``powerup`` bench and the row ``vddh_first_current`` come with the pixel layout step.
+   * - L3
+     - One crossed row over both corner groups repeats the sign-off corners. ``at = {vddh = [3.0, 3.6]}`` on ss and ff runs ss at 3.0 V and ff at 3.6 V, which are the sign-off corners themselves.
+     - medium
+     - Two rows per figure, ss corners at VDDH 3.6 V and ff corners at VDDH 3.0 V.
+     - Rows ``level_shift_cross_ss`` and ``level_shift_cross_ff`` in ``signoff/kisquench.toml``, with the fault ``level_shifter_weak`` on the ss row. The pixel's crossed rows come with the pixel layout step.
+   * - L4
+     - The layering would put a cycle between placer and tiler, because the tiler imported the placer's ``DeviceRow`` and the placer will place unit rows through the tiler.
+     - low
+     - The tiler's plan of positions and dummies moves to the lowest floor, and the cells that use the placer are built above it.
+     - The tiler's plan is in ``kisquench/tiling.py`` on the lowest floor, and the demonstration cells are built in ``kisquench/primitives/``. A test in ``tests/test_library.py`` parses every module's imports and fails when a lower module imports the placer or a cell builder.
+

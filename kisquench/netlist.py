@@ -4,12 +4,28 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-MOS_MODELS = (
-    "sky130_fd_pr__nfet_01v8",
-    "sky130_fd_pr__pfet_01v8",
-    "sky130_fd_pr__nfet_g5v0d10v5",
-    "sky130_fd_pr__pfet_g5v0d10v5",
-)
+PREFIX = "sky130_fd_pr__"
+
+# least L and W in um, W per finger for a MOS
+# MOS: the smallest lmin and wmin over the model's bins in
+# $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice, the same as the lmin and wmin
+# of its generator defaults in libs.tech/magic/sky130A.tcl
+# res_xhigh_po: its model has no bins, so lmin and wmin of the narrowest width's generator,
+# sky130_fd_pr__res_xhigh_po_0p35_defaults in libs.tech/magic/sky130A.tcl
+MINIMUM = {
+    "nfet_01v8": (0.15, 0.42),
+    "pfet_01v8": (0.15, 0.42),
+    "nfet_g5v0d10v5": (0.50, 0.42),
+    "pfet_g5v0d10v5": (0.50, 0.42),
+    "res_xhigh_po": (0.50, 0.35),
+}
+MOS_MODELS = tuple(PREFIX + kind for kind in ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5"))
+
+# devices that no generator draws yet, each with three nets
+# the bipolar's size is in its model name, and it takes no W or L
+PART_MODELS = tuple(PREFIX + kind for kind in ("pnp_05v5_W0p68L0p68", "pnp_05v5_W3p40L3p40", "res_xhigh_po"))
+
+KINDS = ", ".join(model.replace(PREFIX, "") for model in MOS_MODELS + PART_MODELS)
 
 
 class NetlistError(ValueError):
@@ -30,7 +46,7 @@ class Device:
 
     @property
     def kind(self):
-        return self.model.replace("sky130_fd_pr__", "")
+        return self.model.replace(PREFIX, "")
 
     @property
     def is_pmos(self):
@@ -46,10 +62,33 @@ class Device:
 
 
 @dataclass
+class Part:
+    """A project device that is not a MOS: the bipolar or the poly resistor."""
+
+    name: str
+    model: str
+    nets: list
+    w: float = None
+    l: float = None
+
+    @property
+    def kind(self):
+        return self.model.replace(PREFIX, "")
+
+
+@dataclass
+class Instance:
+    name: str
+    nets: list
+    subcircuit: str
+
+
+@dataclass
 class Subcircuit:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    parts: list = field(default_factory=list)
     instances: list = field(default_factory=list)
 
     def device(self, name):
@@ -83,30 +122,91 @@ def _number(text, where):
     return value * scale[match.group(2)] if match.group(2) else value
 
 
-def _device(line, subckt):
-    words = line.split()
+def _split(line):
     params = {}
     positional = []
-    for word in words[1:]:
+    for word in line.split()[1:]:
         if "=" in word:
             key, _, value = word.partition("=")
             params[key.lower()] = value.strip("'\"")
         else:
             positional.append(word)
-    if not positional or positional[-1] not in MOS_MODELS:
-        return None
-    if len(positional) != 5:
-        raise NetlistError(f"{subckt}: {words[0]} needs four nets and a model: {line!r}")
+    return positional, params
+
+
+def _check_single(params, where):
+    # the team repeats an instance rather than multiply it
+    for key in ("m", "mult"):
+        if key in params and _number(params[key], f"{where} {key}") != 1:
+            raise NetlistError(f"{where} has {key}={params[key]}; only 1 is taken, repeat the instance instead")
+
+
+def _sizes(params, subckt, name, line):
     for key in ("w", "l"):
         if key not in params:
-            raise NetlistError(f"{subckt}: {words[0]} has no {key.upper()}: {line!r}")
-    nf = _number(params.get("nf", "1"), f"{subckt} {words[0]} nf")
+            raise NetlistError(f"{subckt}: {name} has no {key.upper()}: {line!r}")
+    return _number(params["w"], f"{subckt} {name} W"), _number(params["l"], f"{subckt} {name} L")
+
+
+def _check_size(kind, l, w, where, label="W"):
+    least_l, least_w = MINIMUM[kind]
+    # allow for the rounding of W/nf
+    slack = 1e-9
+    if l < least_l - slack:
+        raise NetlistError(f"{where} has L={l:g} um, under the {least_l:.2f} um minimum of {kind}")
+    if w < least_w - slack:
+        raise NetlistError(f"{where} has {label}={w:g} um, under the {least_w:.2f} um minimum of {kind}")
+
+
+def _device(line, subckt):
+    name = line.split()[0]
+    positional, params = _split(line)
+    where = f"{subckt}: {name}"
+    if len(positional) != 5:
+        raise NetlistError(f"{where} needs four nets and a model: {line!r}")
+    w, l = _sizes(params, subckt, name, line)
+    nf = _number(params.get("nf", "1"), f"{subckt} {name} nf")
     if nf < 1 or nf != int(nf):
-        raise NetlistError(f"{subckt}: {words[0]} has a bad finger count {nf}")
+        raise NetlistError(f"{where} has a bad finger count {nf}")
+    _check_single(params, where)
     drain, gate, source, body, model = positional
-    return Device(words[0], model, drain, gate, source, body,
-                  _number(params["w"], f"{subckt} {words[0]} W"),
-                  _number(params["l"], f"{subckt} {words[0]} L"), int(nf))
+    device = Device(name, model, drain, gate, source, body, w, l, int(nf))
+    _check_size(device.kind, l, device.finger_w, where, "W/nf" if nf > 1 else "W")
+    return device
+
+
+def _part(line, subckt):
+    name = line.split()[0]
+    positional, params = _split(line)
+    where = f"{subckt}: {name}"
+    if len(positional) != 4:
+        raise NetlistError(f"{where} needs three nets and a model: {line!r}")
+    part = Part(name, positional[3], positional[:3])
+    if part.kind in MINIMUM:
+        part.w, part.l = _sizes(params, subckt, name, line)
+        _check_size(part.kind, part.l, part.w, where)
+    elif "w" in params or "l" in params:
+        raise NetlistError(f"{where} is a {part.kind}, whose size is in its model name, and takes no W or L")
+    _check_single(params, where)
+    return part
+
+
+def _element(line, subckt):
+    """Return the device, part or subcircuit instance of an X line."""
+    name = line.split()[0]
+    positional, params = _split(line)
+    if not positional:
+        raise NetlistError(f"{subckt}: instance {name} has no nets: {line!r}")
+    model = positional[-1]
+    if model in MOS_MODELS:
+        return _device(line, subckt)
+    if model in PART_MODELS:
+        return _part(line, subckt)
+    if model.startswith(PREFIX):
+        raise NetlistError(f"{subckt}: {name} is a {model.replace(PREFIX, '')}, "
+                           f"not one of the project's devices ({KINDS})")
+    _check_single(params, f"{subckt}: {name}")
+    return Instance(name, positional[:-1], model)
 
 
 def parse(text, name=None):
@@ -123,21 +223,29 @@ def parse(text, name=None):
             found[current.name] = current
         elif lower.startswith(".ends"):
             current = None
-        elif current is None or lower.startswith("."):
+        elif lower.startswith("."):
             continue
+        elif current is None:
+            raise NetlistError(f"line outside any subcircuit: {line!r}")
         elif lower[0] == "x":
-            device = _device(line, current.name)
-            if device:
-                current.devices.append(device)
+            element = _element(line, current.name)
+            if isinstance(element, Device):
+                current.devices.append(element)
+            elif isinstance(element, Part):
+                current.parts.append(element)
             else:
-                words = line.split()
-                if len(words) < 2:
-                    raise NetlistError(f"{current.name}: instance with no nets: {line!r}")
-                current.instances.append(words)
+                current.instances.append(element)
         else:
             raise NetlistError(f"{current.name}: unexpected element {line.split()[0]!r}")
     if not found:
         raise NetlistError("no .subckt found")
+
+    # refuse an instance of a model that is neither ours nor in this netlist
+    for subckt in found.values():
+        for instance in subckt.instances:
+            if instance.subcircuit not in found:
+                raise NetlistError(f"{subckt.name}: {instance.name} is a {instance.subcircuit}, neither a subcircuit "
+                                   f"of this netlist nor one of the project's devices ({KINDS})")
     if name is None:
         return next(iter(found.values()))
     if name not in found:
@@ -146,7 +254,17 @@ def parse(text, name=None):
 
 
 def read(path, name=None):
+    """Return the subcircuit called name (the file's stem if None) from the netlist at path."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"netlist {path} not found")
-    return parse(path.read_text(), name or path.stem)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"netlist {path} cannot be read: {error}") from None
+    if not text.strip():
+        raise NetlistError(f"netlist {path} is empty")
+    try:
+        return parse(text, name or path.stem)
+    except NetlistError as error:
+        raise NetlistError(f"{path}: {error}") from None

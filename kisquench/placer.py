@@ -5,9 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import devices, netlist, tech
-from .primitives import guard_ring
-from .route import Drawing, um
+from . import devices, guard_ring, netlist, tech
+from .route import Drawing, snap, um
 
 RING_GAP = um(0.5)
 DEVICE_GAP = um(0.6)
@@ -103,14 +102,13 @@ class DeviceRow:
                               "members": [(device, cell)]})
         return slots
 
-    # place devices left to right, drawing a guard ring round each group
+    # place the slots left to right
     def _place(self, top, draw, cells):
         placed = []
-        cursor = None
         previous = None
         for slot in self._slots(cells):
             if slot["ring"]:
-                # bare devices side by side inside one ring
+                # line up bare devices inside one ring
                 members = []
                 x = 0
                 for device, cell in slot["members"]:
@@ -120,10 +118,8 @@ class DeviceRow:
                 inner = db.Box(0, min(m.cell.bbox.bottom for m in members),
                                x - DEVICE_GAP, max(m.cell.bbox.top for m in members)).enlarged(
                                    RING_CLEARANCE, RING_CLEARANCE)
-                trial = guard_ring.Ring("p", inner.enlarged(guard_ring.TAP_WIDTH, guard_ring.TAP_WIDTH), inner,
-                                        inner.enlarged(guard_ring.TAP_WIDTH + guard_ring.THICK_ENCLOSURE,
-                                                       guard_ring.TAP_WIDTH + guard_ring.THICK_ENCLOSURE))
-                left_edge, right_edge = trial.well.left, trial.well.right
+                reach = guard_ring.reach(inner)
+                left_edge, right_edge = reach.left, reach.right
             else:
                 device, cell = slot["members"][0]
                 members = [Placed(device, cell, 0)]
@@ -202,14 +198,15 @@ class DeviceRow:
             sources, drains = strips[0::2], strips[1::2]
             bars = [self._gate_bar(item, pads) for pads in (cell.top_pads, cell.bottom_pads) if pads]
 
-            # one gate riser over the centre, or, where a bar misses the centre
-            # (two fingers contacted on opposite sides), the top bar rises and
-            # the bottom bar falls, each from its own pad
-            x_gate = _snap(centre)
+            # raise the gate over the centre
+            x_gate = snap(centre)
+
+            # split the gate where a bar misses the centre
+            # two fingers contacted on opposite sides leave the bars apart, so the top bar rises and the bottom falls
             split = any(not bar.left <= x_gate <= bar.right for bar in bars)
             if split:
-                x_gate = _snap(bars[0].center().x)
-            x_falling = [_snap(bar.center().x) for bar in bars if split and bar.top <= diff.bottom]
+                x_gate = snap(bars[0].center().x)
+            x_falling = [snap(bar.center().x) for bar in bars if split and bar.top <= diff.bottom]
             x_source = min([_mid(sources[0]), x_gate - RISER_PITCH] + [x - RISER_PITCH for x in x_falling])
             x_drain = max(_mid(drains[-1]), x_gate + RISER_PITCH)
             x_body = max([x_gate] + x_falling) + RISER_PITCH
@@ -217,9 +214,9 @@ class DeviceRow:
             y_drain = diff.top - STRAP_INSET
             strap = draw.pad_size(2) - um(0.05)
 
-            # straps on second metal
-            for boxes, y, x_end, net, channel in ((sources, y_source, x_source, device.source, "top"),
-                                                  (drains, y_drain, x_drain, device.drain, "top")):
+            # draw second-metal straps
+            for boxes, y, x_end, net in ((sources, y_source, x_source, device.source),
+                                         (drains, y_drain, x_drain, device.drain)):
                 xs = [_mid(box) for box in boxes]
                 for x in xs:
                     draw.via_stack(x, y, 1, 2)
@@ -227,10 +224,10 @@ class DeviceRow:
                 draw.via_stack(x_end, y, 2, 3)
                 top_nets.setdefault(net, []).append((x_end, y))
 
-            # gate bars above and below the diffusion
+            # draw the gate bars
             for bar in bars:
                 falls = split and bar.top <= diff.bottom
-                x = _snap(bar.center().x) if falls else x_gate
+                x = snap(bar.center().x) if falls else x_gate
                 if not bar.left <= x <= bar.right:
                     raise PlaceError(f"{device.name}: gate riser at {x} misses its gate bar {bar}")
                 draw.box(tech.MET1, bar.left, bar.bottom, bar.right, bar.top)
@@ -238,11 +235,11 @@ class DeviceRow:
                 # push the via pads away from the diffusion to keep strap spacing
                 half = draw.pad_size(2) // 2
                 y_gate = bar.bottom + half if bar.bottom >= diff.top else bar.top - half
-                draw.via_stack(x, _snap(y_gate), 1, 3)
+                draw.via_stack(x, snap(y_gate), 1, 3)
                 nets = bottom_nets if falls else top_nets
-                nets.setdefault(device.gate, []).append((x, _snap(y_gate)))
+                nets.setdefault(device.gate, []).append((x, snap(y_gate)))
 
-            # body bar drops to the lower channel, once for each ring
+            # drop the body, once per ring
             if item.ring is not None:
                 if any(other.ring is item.ring for other in placed[:placed.index(item)]):
                     continue
@@ -251,7 +248,7 @@ class DeviceRow:
                 bar = item.moved(cell.body_bar)
             if not bar.left <= x_body <= bar.right:
                 raise PlaceError(f"{device.name}: body riser at {x_body} misses its body bar {bar}")
-            y_body = _snap(bar.center().y)
+            y_body = snap(bar.center().y)
             draw.via_stack(x_body, y_body, 1, 3)
             bottom_nets.setdefault(device.body, []).append((x_body, y_body))
         return top_nets, bottom_nets
@@ -261,7 +258,7 @@ class DeviceRow:
         pads = [item.moved(box) for box in pads]
         return db.Box(min(p.left for p in pads), pads[0].bottom, max(p.right for p in pads), pads[0].top)
 
-    # fourth-metal tracks, risers and end columns
+    # lay the tracks, risers and end columns
     def _route_channels(self, draw, placed, top_nets, bottom_nets):
         boxes = [item.ring.well if item.ring else item.moved(item.cell.bbox) for item in placed]
         row = db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
@@ -276,12 +273,12 @@ class DeviceRow:
 
         tracks = {}
         for index, net in enumerate(sorted(top_nets, key=self._port_order)):
-            tracks[("top", net)] = _snap(row.top + CHANNEL_CLEARANCE + index * TRACK_PITCH)
+            tracks[("top", net)] = snap(row.top + CHANNEL_CLEARANCE + index * TRACK_PITCH)
         for index, net in enumerate(sorted(bottom_nets, key=self._port_order)):
-            tracks[("bottom", net)] = _snap(row.bottom - CHANNEL_CLEARANCE - index * TRACK_PITCH)
+            tracks[("bottom", net)] = snap(row.bottom - CHANNEL_CLEARANCE - index * TRACK_PITCH)
         lowest = min([y for (side, _), y in tracks.items() if side == "bottom"], default=row.bottom)
         if self.substrate:
-            tracks[("substrate", self.substrate)] = _snap(min(lowest, row.bottom) - SUBSTRATE_CLEARANCE)
+            tracks[("substrate", self.substrate)] = snap(min(lowest, row.bottom) - SUBSTRATE_CLEARANCE)
 
         for (side, net), y in tracks.items():
             if side == "substrate":
@@ -295,7 +292,7 @@ class DeviceRow:
 
         # join nets that use both channels
         for index, net in enumerate(both):
-            x = _snap(row.right + CHANNEL_CLEARANCE + index * RISER_PITCH + RISER_PITCH // 2)
+            x = snap(row.right + CHANNEL_CLEARANCE + index * RISER_PITCH + RISER_PITCH // 2)
             y_top = tracks[("top", net)]
             y_bottom = tracks.get(("bottom", net), tracks.get(("substrate", net)))
             draw.wire(tech.MET3, x, y_bottom, x, y_top, m3)
@@ -314,28 +311,28 @@ class DeviceRow:
         ports = self.subckt.ports
         return (ports.index(net) if net in ports else len(ports), net)
 
-    # p+ substrate tap with a via stack up to its fourth-metal track
+    # draw the substrate tap and its via stacks
     def _substrate_tap(self, draw, left, right, y):
-        height = um(0.41)
-        draw.box(tech.TAP, left, y - height // 2, right, y + height // 2)
-        draw.box(tech.PSDM, left - um(0.125), y - height // 2 - um(0.125),
-                 right + um(0.125), y + height // 2 + um(0.125))
+        half = um(tech.TAP_WIDTH) // 2
+        enclosure = um(tech.IMPLANT_ENCLOSURE)
+        contact = um(tech.CONTACT)
+        draw.box(tech.TAP, left, y - half, right, y + half)
+        draw.box(tech.PSDM, left - enclosure, y - half - enclosure, right + enclosure, y + half + enclosure)
         draw.box(tech.LI, left, y - um(0.165), right, y + um(0.165))
         draw.box(tech.MET1, left, y - um(0.165), right, y + um(0.165))
-        pitch = um(0.36)
-        for x in range(left + um(0.12) + um(0.085), right - um(0.205) + 1, pitch):
-            draw.centred(tech.LICON, x, y, um(0.17), um(0.17))
-            draw.centred(tech.MCON, x, y, um(0.17), um(0.17))
+
+        # contact the tap along its length
+        end = um(tech.CONTACT_MARGIN) + contact // 2
+        for x in range(left + end, right - end + 1, um(tech.CONTACT_PITCH)):
+            draw.centred(tech.LICON, x, y, contact, contact)
+            draw.centred(tech.MCON, x, y, contact, contact)
+
+        # rise to the fourth-metal track
         for x in range(left + um(0.5), right - um(0.5) + 1, um(2.0)):
-            draw.via_stack(_snap(x), y, 1, 4)
-            draw.centred(tech.MET3, _snap(x), y, um(0.7), um(0.38))
+            draw.via_stack(snap(x), y, 1, 4)
+            draw.centred(tech.MET3, snap(x), y, um(0.7), um(0.38))
         draw.wire(tech.MET4, left, y, right, y, draw.pad_size(4))
 
 
 def _mid(box):
-    return _snap((box.left + box.right) // 2)
-
-
-def _snap(value):
-    grid = 5
-    return int(round(value / grid)) * grid
+    return snap((box.left + box.right) // 2)

@@ -27,7 +27,7 @@ def _where(box, dbu):
 
 
 def check(gds, cell_name):
-    """Return (problems, summary) for one cell; raise RingError where the check cannot run."""
+    """Return the problems and a summary for one cell, or raise RingError where the check cannot run."""
     gds = Path(gds)
     if not gds.is_file():
         raise RingError(f"no GDS file {gds}")
@@ -48,7 +48,7 @@ def check(gds, cell_name):
         regions[name] = region
     dbu = layout.dbu
 
-    # contacted tap, where local interconnect covers the tap
+    # check the contacted tap
     strapped = (regions["tap"] & regions["local interconnect"]).merged()
     rings, holes, problems = [], [], []
     for polygon in strapped.each():
@@ -59,7 +59,7 @@ def check(gds, cell_name):
         elif not polygon.is_box():
             problems.append(f"open ring: strapped tap at {_where(polygon.bbox(), dbu)} has no hole")
 
-    # thick-oxide diffusion
+    # find thick devices outside the rings
     thick = regions["diffusion"] & regions["thick-oxide marker"]
     inner = db.Region()
     for hole in holes:

@@ -4,12 +4,18 @@ import klayout.db as db
 
 from . import tech
 
-GRID = 5  # nm, the kit's manufacturing grid
+# manufacturing grid in nm
+GRID = 5
+
+
+def snap(value):
+    """Return value in database units rounded to the grid."""
+    return int(round(value / GRID)) * GRID
 
 
 def um(value):
     """Return value in um as database units snapped to the grid."""
-    return int(round(value * 1000 / GRID)) * GRID
+    return snap(value * 1000)
 
 
 class Drawing:

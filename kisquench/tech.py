@@ -61,16 +61,15 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 HVI = (75, 20)
 HVNTM = (125, 20)
-BOUNDARY = (235, 4)
 
 # label and pin purposes of each routing layer
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
-# metal stack from the bottom: (layer, width, spacing) in um
+# metal stack from the bottom as (layer, width, spacing) in um
 METALS = [(LI, 0.17, 0.17), (MET1, 0.14, 0.14), (MET2, 0.14, 0.14), (MET3, 0.30, 0.30), (MET4, 0.30, 0.30)]
 
-# cut between metal i and i+1: (layer, size, spacing, lower enclosure, upper enclosure)
+# cut between metal i and i+1 as (layer, size, spacing, lower enclosure, upper enclosure)
 CUTS = [
     (MCON, 0.17, 0.19, 0.00, 0.06),
     (VIA1, 0.15, 0.17, 0.085, 0.085),
@@ -78,7 +77,10 @@ CUTS = [
     (VIA3, 0.20, 0.20, 0.09, 0.065),
 ]
 
-# spacing and size of the tap strips and wells this library draws itself
-TAP_WIDTH = 0.34
-DIFF_SPACING = 0.40
+# tap strips and wells this library draws itself, in um
+TAP_WIDTH = 0.41
+CONTACT = 0.17
+CONTACT_PITCH = 0.36
+CONTACT_MARGIN = 0.12
+IMPLANT_ENCLOSURE = 0.125
 WELL_SPACING = 2.50

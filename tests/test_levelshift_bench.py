@@ -1,4 +1,4 @@
-"""Tests of the levelshift bench's measurement, run on stand-in cells with known RC delays.
+"""Levelshift bench on stand-in cells with known RC delays.
 
 The stand-in charges OUT towards VDDH through one resistance and discharges it to 0 V
 through another, switching when IN crosses VDD / 2. Into the bench's 20 fF the 50 % delay

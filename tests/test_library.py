@@ -1,13 +1,20 @@
 """Layout library tests."""
 
+import ast
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from kisquench import devices, netlist, placer, tech
 
+ROOT = Path(__file__).resolve().parent.parent
+PACKAGE = ROOT / "kisquench"
 CASES = Path(__file__).parent / "cases"
+LOWEST = ("tech", "netlist", "devices", "route", "guard_ring", "tiling", "rings")
+CELLS = {"current_switch": "current_switch", "level_shifter": "level_shifter", "mirror": "cascode_mirror",
+         "ring_island": "ring_island", "tiler_demo": "tiler_demo"}
 
 
 def test_netlist_sizes():
@@ -73,3 +80,67 @@ def test_short_finger_refused():
     text = (CASES / "pair.spice").read_text().replace("W=4.5 nf=1", "W=1.2 nf=2")
     with pytest.raises(placer.PlaceError, match="too short"):
         placer.DeviceRow(netlist.parse(text, "pair"))
+
+
+# layering of the package
+
+def _module(path):
+    parts = path.relative_to(ROOT).with_suffix("").parts
+    return ".".join(parts[:-1] if parts[-1] == "__init__" else parts)
+
+
+def _imports(path, known):
+    """Return the modules of the package that the file at path imports anywhere in its body."""
+    name = _module(path)
+    package = name if path.stem == "__init__" else name.rpartition(".")[0]
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            found.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            base = node.module or ""
+            if node.level:
+                parents = package.split(".")[:len(package.split(".")) - node.level + 1]
+                base = ".".join(parents + ([node.module] if node.module else []))
+            found.add(base)
+            found.update(f"{base}.{alias.name}" for alias in node.names)
+    return {module for module in found & known if module != name}
+
+
+@pytest.fixture(scope="module")
+def imports():
+    paths = sorted(PACKAGE.rglob("*.py"))
+    known = {_module(path) for path in paths}
+    return {_module(path): _imports(path, known) for path in paths}
+
+
+def test_lowest_floor_imports_only_the_lowest_floor(imports):
+    lowest = {f"kisquench.{name}" for name in LOWEST}
+    missing = lowest - set(imports)
+    assert not missing, f"no such modules {sorted(missing)}"
+    for module in sorted(lowest):
+        above = imports[module] - lowest - {"kisquench"}
+        print(f"library: {module} imports {sorted(imports[module]) or 'nothing of the package'}")
+        assert not above, f"{module} imports {sorted(above)} from above the lowest floor"
+
+
+def test_placer_imports_no_cell(imports):
+    print(f"library: kisquench.placer imports {sorted(imports['kisquench.placer'])}")
+    cells = [module for module in imports["kisquench.placer"]
+             if module.startswith(("kisquench.primitives", "kisquench.blocks"))]
+    assert not cells, f"the placer imports {cells}"
+
+
+@pytest.mark.parametrize("builder, cell", CELLS.items())
+def test_builder_loads_each_module_once(builder, cell, tmp_path):
+    schematic = ROOT / "build" / "netlist" / f"{cell}.spice"
+    print(f"library: python -X importtime -m kisquench.primitives.{builder} on {cell}")
+    result = subprocess.run([sys.executable, "-X", "importtime", "-m", f"kisquench.primitives.{builder}",
+                             str(schematic), str(tmp_path / "out.gds")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, f"exit {result.returncode}:\n{result.stdout}{result.stderr[-2000:]}"
+    loaded = [line.split("|")[-1].strip() for line in result.stderr.splitlines() if line.startswith("import time:")]
+    ours = [module for module in loaded if module.startswith("kisquench")]
+    print(f"library: loaded {', '.join(ours)}")
+    assert "kisquench.placer" in ours
+    assert f"kisquench.primitives.{builder}" not in ours, "the builder ran once as __main__ and again as a module"

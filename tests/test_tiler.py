@@ -1,11 +1,10 @@
-"""Tiler tests: dummy count, end positions and the check of a placed row."""
+"""Tiler plan tests."""
 
 from dataclasses import dataclass
 
 import pytest
 
-from kisquench import netlist
-from kisquench.primitives import tiler
+from kisquench import netlist, tiling
 
 PITCH = 2600
 
@@ -13,7 +12,7 @@ PITCH = 2600
 @pytest.mark.parametrize("count", [1, 8])
 def test_plan_puts_one_dummy_at_each_end(count):
     print(f"tiler: planning {count} unit(s)")
-    slots = tiler.plan(count, PITCH)
+    slots = tiling.plan(count, PITCH)
     assert len(slots) == count + 2
     assert [slot.index for slot in slots if slot.dummy] == [0, count + 1]
     assert slots[0].x == 0 and slots[-1].x == (count + 1) * PITCH
@@ -23,8 +22,8 @@ def test_plan_puts_one_dummy_at_each_end(count):
 
 @pytest.mark.parametrize("count, pitch", [(0, PITCH), (-1, PITCH), (4, 0)])
 def test_plan_refuses_bad_input(count, pitch):
-    with pytest.raises(tiler.TileError):
-        tiler.plan(count, pitch)
+    with pytest.raises(tiling.TileError):
+        tiling.plan(count, pitch)
 
 
 def _subckt(count):
@@ -37,7 +36,7 @@ def _subckt(count):
 def test_dummies_are_tied_and_at_the_ends(count):
     print(f"tiler: padding {count} unit(s)")
     subckt = _subckt(count)
-    padded, order = tiler.with_dummies(subckt, [d.name for d in subckt.devices], "VDD")
+    padded, order = tiling.with_dummies(subckt, [d.name for d in subckt.devices], "VDD")
     assert order[0] == "XDUMMYL" and order[count + 1] == "XDUMMYR"
     assert len(padded.devices) == count + 2
     for name in ("XDUMMYL", "XDUMMYR"):
@@ -49,13 +48,13 @@ def test_dummies_are_tied_and_at_the_ends(count):
 
 def test_dummies_refuse_bad_input():
     subckt = _subckt(2)
-    with pytest.raises(tiler.TileError, match="not a port"):
-        tiler.with_dummies(subckt, ["XM0", "XM1"], "VSS")
-    with pytest.raises(tiler.TileError, match="no unit"):
-        tiler.with_dummies(subckt, [], "VDD")
+    with pytest.raises(tiling.TileError, match="not a port"):
+        tiling.with_dummies(subckt, ["XM0", "XM1"], "VSS")
+    with pytest.raises(tiling.TileError, match="no unit"):
+        tiling.with_dummies(subckt, [], "VDD")
     subckt.devices[1].w = 4.0
-    with pytest.raises(tiler.TileError, match="differs in size"):
-        tiler.with_dummies(subckt, ["XM0", "XM1"], "VDD")
+    with pytest.raises(tiling.TileError, match="differs in size"):
+        tiling.with_dummies(subckt, ["XM0", "XM1"], "VDD")
 
 
 @dataclass
@@ -71,12 +70,12 @@ def _row(names, shifts):
 
 def test_check_accepts_the_plan_and_refuses_a_shifted_or_swapped_row():
     names = ["XDUMMYL", "XM0", "XM1", "XDUMMYR"]
-    assert tiler.check(_row(names, [100, 100 + PITCH, 100 + 2 * PITCH, 100 + 3 * PITCH]), 2) == PITCH
+    assert tiling.check(_row(names, [100, 100 + PITCH, 100 + 2 * PITCH, 100 + 3 * PITCH]), 2) == PITCH
     # the right dummy one grid step out of its slot
-    with pytest.raises(tiler.TileError, match="XDUMMYR"):
-        tiler.check(_row(names, [100, 100 + PITCH, 100 + 2 * PITCH, 100 + 3 * PITCH + 5]), 2)
+    with pytest.raises(tiling.TileError, match="XDUMMYR"):
+        tiling.check(_row(names, [100, 100 + PITCH, 100 + 2 * PITCH, 100 + 3 * PITCH + 5]), 2)
     # a unit where a dummy belongs
-    with pytest.raises(tiler.TileError, match="XDUMMYR at 5200 does not fit"):
-        tiler.check(_row(["XDUMMYL", "XM0", "XDUMMYR", "XM1"], [0, PITCH, 2 * PITCH, 3 * PITCH]), 2)
-    with pytest.raises(tiler.TileError, match="plan needs"):
-        tiler.check(_row(names[:3], [0, PITCH, 2 * PITCH]), 2)
+    with pytest.raises(tiling.TileError, match="XDUMMYR at 5200 does not fit"):
+        tiling.check(_row(["XDUMMYL", "XM0", "XDUMMYR", "XM1"], [0, PITCH, 2 * PITCH, 3 * PITCH]), 2)
+    with pytest.raises(tiling.TileError, match="plan needs"):
+        tiling.check(_row(names[:3], [0, PITCH, 2 * PITCH]), 2)

@@ -15,4 +15,7 @@ def build(schematic, gds, name="cascode_mirror"):
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: python -m kisquench.primitives.mirror NETLIST GDS")
-    build(sys.argv[1], sys.argv[2])
+    try:
+        build(sys.argv[1], sys.argv[2])
+    except netlist.NetlistError as error:
+        sys.exit(f"mirror: {error}")

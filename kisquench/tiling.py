@@ -1,10 +1,6 @@
-"""Dummy-padded tiler: N unit devices in a row with one dummy at each end."""
+"""Tiler plan of units and dummies."""
 
-import sys
 from dataclasses import dataclass, replace
-
-from .. import netlist
-from ..placer import DeviceRow
 
 
 class TileError(RuntimeError):
@@ -19,7 +15,7 @@ class Slot:
 
 
 def plan(count, pitch):
-    """Return the count + 2 slots of a row: a dummy, count units, a dummy, at a fixed pitch."""
+    """Return the slots of a row of count units with a dummy at each end, at a fixed pitch."""
     if count < 1:
         raise TileError(f"a row needs at least one unit, not {count}")
     if pitch <= 0:
@@ -51,7 +47,7 @@ def with_dummies(subckt, units, tie):
 
 
 def check(placed, count):
-    """Check that the first count + 2 placed devices sit on the tiler's plan; return the pitch."""
+    """Check that the first count + 2 placed devices sit on the plan and return the pitch."""
     row = placed[:count + 2]
     if len(row) != count + 2:
         raise TileError(f"row has {len(row)} devices, the plan needs {count + 2}")
@@ -62,21 +58,3 @@ def check(placed, count):
         if item.shift - origin != slot.x or dummy != slot.dummy:
             raise TileError(f"{item.device.name} at {item.shift - origin} does not fit slot {slot}")
     return pitch
-
-
-def build(schematic, gds, name="tiler_demo", tie="VDD", substrate="VSS"):
-    """Lay out the unit devices of schematic between two dummies tied to tie."""
-    subckt = netlist.read(schematic, name)
-    units = [d.name for d in subckt.devices]
-    padded, order = with_dummies(subckt, units, tie)
-    row = DeviceRow(padded, order=order, substrate=substrate)
-    row.build(gds)
-    pitch = check(row.placed, len(units))
-    print(f"tiler: {len(units)} units and 2 dummies at a pitch of {pitch / 1000:.3f} um")
-    return gds
-
-
-if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python -m kisquench.primitives.tiler NETLIST GDS")
-    build(sys.argv[1], sys.argv[2])

@@ -35,7 +35,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is s
 
 | cell | contents | supplies |
 |---|---|---|
-| `cascode_mirror` | one reference and one cascoded output, four pfet_g5v0d10v5 of 20/1 um in one n+ guard ring | VDDH, VSS |
+| `cascode_mirror` | one reference and one cascoded output, four pfet_g5v0d10v5 of 20/1 um, each in the closed n+ ring that Magic's generator draws round it | VDDH, VSS |
 | `current_switch` | one differential pair of pfet_01v8 switches, 10/0.15 um each | VDD |
 | `ring_island` | one nfet_g5v0d10v5 in a p+ ring and one pfet_g5v0d10v5 in an n+ ring | VDDH, VSS |
 | `tiler_demo` | four pfet_01v8 units of 2/0.5 um between two dummies tied to VDD, placed by the tiler | VDD, VSS |
