@@ -58,4 +58,4 @@ To see what a bench prints at one corner while you work, run for example `signof
 
 Until the pixel is laid out, sign-off judges its rows on the schematic netlist, as the items `ROW/schematic`. The rows themselves stay on the pending list.
 
-The specification is in `signoff/kisquench.limits.toml`, a locked copy that you must never edit. The sizing report is `doc/sizing.rst`, and `doc/design_review.rst` lists the findings of the plan's review and what covers each.
+The specification is in `signoff/kisquench.limits.toml`, a locked copy that you must never edit. The sizing report is `doc/sizing.rst`, which covers the summing output's unit cell and mirror and the pixel's switches, sense window, hold times and keeper. The pixel's design guide is `doc/pixel.rst`, and `doc/design_review.rst` lists the findings of the plan's review and what covers each.
