@@ -67,7 +67,7 @@ pytest: netlists
 
 test: pytest check-rings signoff
 
-sizing:
+sizing: build/netlist/pixel.spice
 	$(PYTHON) -m kisquench.sizing
 
 clean:

@@ -16,12 +16,12 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - At vbrk = 1.5 V the sense window is empty. A 1:1 thick inverter trips at 1.28 V to 1.48 V, below the 1.5 V that the avalanche reaches, so MG never turns on.
      - high
      - A wide pMOS against a 10 uA to 20 uA long-channel sink trips near 1.8 V at ss -40 C and 2.8 V at ff 125 C. The window runs from vbrk + I_MR R_D to VDDH - abs(V_Tp).
-     - Partly. The ``quench`` bench at vbrk 1.5 V on the schematic at all seven corners: ``quench_delay/schematic`` at most 0.873 ns (ss_cold), ``single_pulse/schematic`` 1 edge everywhere (``signoff run``, pixel schematic). The trip points against the window are in ``doc/sizing.rst``. The 3 sigma case of the crossing study is not built yet.
+     - Partly. The ``quench`` bench at vbrk 1.5 V on the schematic at all seven corners: ``quench_delay/schematic`` at most 0.873 ns (ss_cold), ``single_pulse/schematic`` 1 edge everywhere (``signoff run`` in ``.ci/run`` on commit aee0b83, pixel schematic). The trip points against the window are in ``doc/sizing.rst``. The 3 sigma case of the crossing study is not built yet.
    * - 2
      - Dead times were budgeted at the wrong temperature ends. The shortest dead time is about 10.1 ns at ss 125 C, and a hold sized at ff 125 C gives about 31 ns at ff -40 C against the 50 ns row.
      - high
      - The shortest dead time is budgeted at ss 125 C with vbrk 1.5 V. The VQ = 0 V hold is sized at ff -40 C with margin and kept under 1 us at ss 125 C.
-     - Partly. On the schematic at all seven corners, ``deadtime_min/schematic`` is at most 4.93 ns (ss_hot, vbrk 1.5 V) and ``deadtime_max/schematic`` runs from 91.7 ns (ff_cold) to 244.8 ns (ss_hot), under 1 us (``signoff run``, pixel schematic). The t_H table is in ``doc/sizing.rst``. The extracted pixel is not built yet.
+     - Partly. On the schematic at all seven corners, ``deadtime_min/schematic`` is at most 4.93 ns (ss_hot, vbrk 1.5 V) and ``deadtime_max/schematic`` runs from 91.7 ns (ff_cold) to 244.8 ns (ss_hot), under 1 us (``signoff run`` in ``.ci/run`` on commit aee0b83, pixel schematic). The t_H table is in ``doc/sizing.rst``. The extracted pixel is not built yet.
    * - 3
      - The cascoded 1.8 V unit cell does not fit in VDD. At ss -40 C and 1.62 V the switch source node sits at 1.12 V even for a 20/0.15 um switch, so cascode and source are in triode.
      - high
@@ -31,7 +31,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - The reset pulse ends before the sense reports the recharge. The down-shifted sense lags by 1.44 ns to 2.76 ns plus 1.0 ns of level shifter against a fixed 2.5 ns pulse, so a new hold starts every cycle.
      - high
      - The reset timer starts from MR's gate read back through a down shift, and the reset phase ends when the sense reports recovery, with a timeout of about 3.5 ns.
-     - Partly. ``single_pulse/schematic`` gives 1 edge at all seven corners and both vbrk, and ``recovery/schematic`` is at most 16.1 ns (ss_hot) for an arrival inside the reset phase (``signoff run``, pixel schematic). The drawn level shifter's delay, extracted, is 0.45 ns to 0.88 ns over the seven corners (``levelshift`` bench in ``signoff run``), within the 1.0 ns assumed here. The extracted pixel is not built yet.
+     - Partly. ``single_pulse/schematic`` gives 1 edge at all seven corners and both vbrk, and ``recovery/schematic`` is at most 16.1 ns (ss_hot) for an arrival inside the reset phase (``signoff run`` in ``.ci/run`` on commit aee0b83, pixel schematic). The drawn level shifter's delay, extracted, is 0.45 ns to 0.88 ns over the seven corners (``levelshift`` bench in ``signoff run``), within the 1.0 ns assumed here. The extracted pixel is not built yet.
    * - 5
      - Wildcards in the pending list hide regressions, for example ``spec:inl*`` also covers ``inl_mc``.
      - high
@@ -41,7 +41,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - Break-before-make covers one edge only. ENABLE falling inside the reset pulse, or an arrival late in the recharge, turns MG on while MR still conducts.
      - medium
      - MR and MG are interlocked in hardware, and ENABLE low clears both monostables.
-     - Partly. On the schematic at all seven corners, ``switch_overlap/schematic`` is 0 ns, ``enable_rearm/schematic`` is at most 3.02 ns (ss_hot) and ``disabled_pulses/schematic`` is 0 (``signoff run``, pixel schematic). The crossed-supply rows and the extracted pixel are not built yet.
+     - Partly. On the schematic at all seven corners, ``switch_overlap/schematic`` is 0 ns, ``enable_rearm/schematic`` is at most 3.02 ns (ss_hot) and ``disabled_pulses/schematic`` is 0 (``signoff run`` in ``.ci/run`` on commit aee0b83, pixel schematic). The crossed-supply rows and the extracted pixel are not built yet.
    * - 7
      - INL in units of its own slope cannot see an OUTP to OUTN short or an L cut on the shared unit subcircuit.
      - medium
@@ -56,7 +56,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - The idle cathode floats. MG's leakage at ff 125 C droops it by about 4.5 mV per us until the pixel fires itself, and with VDDH up first the pixel can stay unarmed.
      - medium
      - A long-channel thick pMOS keeper of about 1 uA, and a power-on reset gated by ENABLE once both supplies are valid.
-     - Partly. The ``levelshift`` bench brings VDDH up with VDD at 0 V and records the shifter's state: OUTB is at VDDH and OUT, undriven, sits at 0.66 V to 0.88 V, then OUT is driven low once VDD is up with IN low (``signoff run``, all seven corners). That state follows from the 20 fF on OUT, not from the circuit, so the pixel's power-on reset must not rely on it. The pixel has a 0.42/20 um thick keeper, and ``idle_droop/schematic`` is at most 0.066 % of V_EX at all seven corners (``signoff run``, pixel schematic). Its power-on reset gates ENABLE with VDDH and VDD detectors. The ``startup`` row in both supply orders is not built yet, and a draft power-up run with VDD first stopped in ngspice with a time step too small (see ``doc/pixel.rst``).
+     - Partly. The ``levelshift`` bench brings VDDH up with VDD at 0 V and records the shifter's state: OUTB is at VDDH and OUT, undriven, sits at 0.66 V to 0.88 V, then OUT is driven low once VDD is up with IN low (``signoff run``, all seven corners). That state follows from the 20 fF on OUT, not from the circuit, so the pixel's power-on reset must not rely on it. The pixel has a 0.42/20 um thick keeper, and ``idle_droop/schematic`` is at most 0.066 % of V_EX at all seven corners (``signoff run`` in ``.ci/run`` on commit aee0b83, pixel schematic). Its power-on reset gates ENABLE with VDDH and VDD detectors. The ``startup`` row in both supply orders is not built yet, and a draft power-up run with VDD first stopped in ngspice with a time step too small (see ``doc/pixel.rst``).
    * - 10
      - The unit-current budget left out the resistor's own spread. At the res_xhigh_po corners the unit current is about 118 uA and 87 uA.
      - medium
@@ -66,7 +66,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - MR turned off by a 200 ps edge kicks a 300 fF cathode by 49 mV to 62 mV, past the 50 mV stretch row.
      - medium
      - MR's gate rises over at least 1 ns and falls fast, and the interlock waits for that edge.
-     - Partly. MR's gate rises over 1.10 ns (ff_cold) to 2.44 ns (ss_hot) from 10 % to 90 %, and the ``kickback`` stretch row on the schematic is at most 36.5 mV (ff_cold, vbrk 0.5 V) (``signoff run``, pixel schematic). The extracted pixel is not built yet.
+     - Partly. MR's gate rises over 1.10 ns (ff_cold) to 2.44 ns (ss_hot) from 10 % to 90 %, and the ``kickback`` stretch row on the schematic is at most 36.5 mV (ff_cold, vbrk 0.5 V) (``signoff run`` in ``.ci/run`` on commit aee0b83, pixel schematic). The extracted pixel is not built yet.
 
 Second review of the plan
 -------------------------

@@ -99,7 +99,7 @@ Devices
 Sign-off on the schematic
 -------------------------
 
-The figures below come from ``signoff run signoff/kisquench.toml --only spec,faults`` on the schematic netlist, at the seven sign-off corners and at vbrk 0.5 V and 1.5 V where the row asks for both.
+The figures below come from the ``signoff run signoff/kisquench.toml`` that ``.ci/run`` made on commit aee0b83, on the schematic netlist, at the seven sign-off corners and at vbrk 0.5 V and 1.5 V where the row asks for both.
 
 .. list-table::
    :header-rows: 1

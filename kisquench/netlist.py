@@ -158,9 +158,7 @@ def _check_size(kind, l, w, where, label="W"):
         raise NetlistError(f"{where} has {label}={w:g} um, under the {least_w:.2f} um minimum of {kind}")
 
 
-def _device(line, subckt):
-    name = line.split()[0]
-    positional, params = _split(line)
+def _device(name, positional, params, line, subckt):
     where = f"{subckt}: {name}"
     if len(positional) != 5:
         raise NetlistError(f"{where} needs four nets and a model: {line!r}")
@@ -175,9 +173,7 @@ def _device(line, subckt):
     return device
 
 
-def _part(line, subckt):
-    name = line.split()[0]
-    positional, params = _split(line)
+def _part(name, positional, params, line, subckt):
     where = f"{subckt}: {name}"
     if len(positional) != 4:
         raise NetlistError(f"{where} needs three nets and a model: {line!r}")
@@ -199,9 +195,9 @@ def _element(line, subckt):
         raise NetlistError(f"{subckt}: instance {name} has no nets: {line!r}")
     model = positional[-1]
     if model in MOS_MODELS:
-        return _device(line, subckt)
+        return _device(name, positional, params, line, subckt)
     if model in PART_MODELS:
-        return _part(line, subckt)
+        return _part(name, positional, params, line, subckt)
     if model.startswith(PREFIX):
         raise NetlistError(f"{subckt}: {name} is a {model.replace(PREFIX, '')}, "
                            f"not one of the project's devices ({KINDS})")

@@ -10,6 +10,10 @@ class KitError(RuntimeError):
     pass
 
 
+class UnknownKitError(KitError):
+    pass
+
+
 def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -19,7 +23,7 @@ class Kit:
 
     def __init__(self, name="sky130A"):
         if name not in KITS:
-            raise KitError(f"unknown kit '{name}': kisquench supports {', '.join(KITS)}")
+            raise UnknownKitError(f"unknown kit '{name}': kisquench supports {', '.join(KITS)}")
         self.name = name
         self.root = pdk_root() / name
         if not self.root.is_dir():
@@ -38,8 +42,12 @@ class Kit:
         return self.root / "libs.tech" / "xschem" / "xschemrc"
 
 
+def kit_name():
+    return os.environ.get("PDK", "sky130A")
+
+
 def kit(name=None):
-    return Kit(name or os.environ.get("PDK", "sky130A"))
+    return Kit(name or kit_name())
 
 
 # GDS layer and datatype pairs

@@ -10,6 +10,13 @@ SS_HOT = pixel.SEVEN_CORNERS[4]
 LOWER, UPPER = 1.70, 2.20
 
 
+def build_netlist():
+    print("test_sizing_pixel: make build/netlist/pixel.spice")
+    result = subprocess.run(["make", "build/netlist/pixel.spice"], cwd=ngspice.ROOT, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, f"make build/netlist/pixel.spice failed:\n{result.stdout}{result.stderr}"
+
+
 def test_trip_just_past_the_floor():
     for trip, fails in ((pixel.TRIP_FLOOR - 0.001, True), (pixel.TRIP_FLOOR + 0.001, False)):
         print(f"test_sizing_pixel: trip {trip:.3f} V against the floor {pixel.TRIP_FLOOR:.2f} V")
@@ -75,7 +82,7 @@ def test_missing_hold_is_an_error():
 
 
 def test_garbled_or_missing_netlist(tmp_path):
-    pixel.make_netlist()
+    build_netlist()
     text = pixel.NETLIST.read_text()
     lines = text.splitlines()
     cases = {
@@ -98,16 +105,14 @@ def test_garbled_or_missing_netlist(tmp_path):
 
 
 def test_drawn_netlist_reads():
-    result = subprocess.run(["make", "build/netlist/pixel.spice"], cwd=ngspice.ROOT, capture_output=True,
-                            text=True, timeout=300)
-    assert result.returncode == 0, f"make build/netlist/pixel.spice failed:\n{result.stdout}{result.stderr}"
+    build_netlist()
     devices = pixel.drawn_devices()
     print(f"test_sizing_pixel: drawn MG {devices['XMG'].label}, MR {devices['XMR'].label} nf={devices['XMR'].nf}")
     assert sorted(devices) == sorted(pixel.EXPECTED)
 
 
 def test_predicted_hold_matches_drawn_pixel():
-    pixel.make_netlist()
+    build_netlist()
     corner = ngspice.TYPICAL
     predicted = pixel.predict_hold(corner)["slow"]["short"]
     print(f"test_sizing_pixel: predicted hold at VQ = 0 V, {corner.name}, {predicted * 1e9:.1f} ns")
@@ -141,3 +146,10 @@ def test_predicted_hold_matches_drawn_pixel():
     assert values["armed"] > pixel.rearm_level(corner)
     assert values["held"] < 0.1
     assert abs(simulated / predicted - 1) <= 0.10
+
+
+def test_missing_pixel_netlist_is_an_error(tmp_path, monkeypatch):
+    print("test_sizing_pixel: pixel sizing with no netlist")
+    monkeypatch.setattr(pixel, "NETLIST", tmp_path / "absent.spice")
+    with pytest.raises(ngspice.SizingError, match="make build/netlist/pixel.spice"):
+        pixel.pixel_sizing()

@@ -1,9 +1,8 @@
 """Differential current switch layout."""
 
-import sys
-
 from .. import netlist
 from ..placer import DeviceRow
+from . import main
 
 
 def build(schematic, gds):
@@ -13,9 +12,4 @@ def build(schematic, gds):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python -m kisquench.primitives.current_switch NETLIST GDS")
-    try:
-        build(sys.argv[1], sys.argv[2])
-    except netlist.NetlistError as error:
-        sys.exit(f"current_switch: {error}")
+    main(build, "current_switch")

@@ -1,9 +1,8 @@
 """Level shifter layout."""
 
-import sys
-
 from .. import netlist
 from ..placer import DeviceRow
+from . import main
 
 
 def build(schematic, gds, name="level_shifter"):
@@ -14,9 +13,4 @@ def build(schematic, gds, name="level_shifter"):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python -m kisquench.primitives.level_shifter NETLIST GDS")
-    try:
-        build(sys.argv[1], sys.argv[2])
-    except netlist.NetlistError as error:
-        sys.exit(f"level_shifter: {error}")
+    main(build, "level_shifter")

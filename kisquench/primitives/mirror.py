@@ -1,9 +1,8 @@
 """Cascoded current mirror layout."""
 
-import sys
-
 from .. import netlist
 from ..placer import DeviceRow
+from . import main
 
 
 def build(schematic, gds, name="cascode_mirror"):
@@ -13,9 +12,4 @@ def build(schematic, gds, name="cascode_mirror"):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python -m kisquench.primitives.mirror NETLIST GDS")
-    try:
-        build(sys.argv[1], sys.argv[2])
-    except netlist.NetlistError as error:
-        sys.exit(f"mirror: {error}")
+    main(build, "mirror")

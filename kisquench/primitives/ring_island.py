@@ -1,9 +1,8 @@
 """Ring island demonstration cell."""
 
-import sys
-
 from .. import netlist
 from ..placer import DeviceRow
+from . import main
 
 
 def build(schematic, gds):
@@ -13,9 +12,4 @@ def build(schematic, gds):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python -m kisquench.primitives.ring_island NETLIST GDS")
-    try:
-        build(sys.argv[1], sys.argv[2])
-    except netlist.NetlistError as error:
-        sys.exit(f"ring_island: {error}")
+    main(build, "ring_island")

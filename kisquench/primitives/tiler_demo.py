@@ -1,9 +1,8 @@
 """Tiler demonstration cell."""
 
-import sys
-
 from .. import netlist, tiling
 from ..placer import DeviceRow
+from . import main
 
 
 def build(schematic, gds, name="tiler_demo", tie="VDD", substrate="VSS"):
@@ -19,9 +18,4 @@ def build(schematic, gds, name="tiler_demo", tie="VDD", substrate="VSS"):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python -m kisquench.primitives.tiler_demo NETLIST GDS")
-    try:
-        build(sys.argv[1], sys.argv[2])
-    except netlist.NetlistError as error:
-        sys.exit(f"tiler_demo: {error}")
+    main(build, "tiler_demo")

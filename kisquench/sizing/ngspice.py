@@ -123,16 +123,12 @@ def worst(margins):
 # models and ngspice
 
 def model_library():
-    import os
-
     try:
         kit = tech.kit()
+    except tech.UnknownKitError as error:
+        raise SizingError(str(error)) from None
     except tech.KitError as error:
-        name = os.environ.get("PDK", "sky130A")
-        # name the model file only of a kit that kisquench knows
-        if name not in tech.KITS:
-            raise SizingError(str(error)) from None
-        expected = tech.pdk_root() / name / "libs.tech" / "combined" / "sky130.lib.spice"
+        expected = tech.pdk_root() / tech.kit_name() / "libs.tech" / "combined" / "sky130.lib.spice"
         raise SizingError(f"model file {expected} is missing ({error})") from None
     if not kit.model_lib.is_file():
         raise SizingError(f"model file {kit.model_lib} is missing")

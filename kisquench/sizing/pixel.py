@@ -1,7 +1,6 @@
 """Pixel sizing checks."""
 
 import math
-import subprocess
 from dataclasses import dataclass
 from functools import lru_cache
 
@@ -79,19 +78,6 @@ def switch(model, width):
 
 
 # drawn schematic
-
-def make_netlist():
-    """Bring build/netlist/pixel.spice up to date with the schematic."""
-    try:
-        result = subprocess.run(["make", "build/netlist/pixel.spice"], cwd=ROOT, capture_output=True,
-                                text=True, timeout=300)
-    except FileNotFoundError:
-        raise SizingError("make is not on PATH, so the pixel netlist cannot be built") from None
-    except subprocess.TimeoutExpired:
-        raise SizingError("make build/netlist/pixel.spice timed out after 300 s") from None
-    if result.returncode != 0:
-        raise SizingError(f"make build/netlist/pixel.spice failed:\n{result.stdout}{result.stderr}")
-
 
 def drawn_devices(path=NETLIST):
     """Devices of the drawn pixel by name, checked against the expected nets."""
@@ -376,7 +362,8 @@ class PixelSizing:
 
 def pixel_sizing():
     """Checks of the drawn pixel, from the netlist that make builds from the schematic."""
-    make_netlist()
+    if not NETLIST.is_file():
+        raise SizingError(f"the pixel netlist {NETLIST} is missing, run make build/netlist/pixel.spice")
     return _pixel_sizing(str(model_library()), NETLIST.stat().st_mtime_ns)
 
 
