@@ -62,7 +62,7 @@ def draw(drawing, inner, kind, thick=True):
         drawing.box(tech.MET1, side.left, side.bottom, side.right, side.top)
         grown = side.enlarged(enclosure, enclosure)
         drawing.box(implant, grown.left, grown.bottom, grown.right, grown.top)
-        _contacts(drawing, side)
+        contacts(drawing, side)
 
     # add the well and the thick-oxide marker
     well = outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE)
@@ -75,7 +75,7 @@ def draw(drawing, inner, kind, thick=True):
 
 
 # centre a row of contacts along one side
-def _contacts(drawing, side):
+def contacts(drawing, side):
     contact, pitch = um(tech.CONTACT), um(tech.CONTACT_PITCH)
     horizontal = side.width() >= side.height()
     length = side.width() if horizontal else side.height()

@@ -1,22 +1,28 @@
-"""Device row with routing channels."""
+"""Floorplan placer: rows of islands joined by span-assigned channel tracks."""
 
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from . import devices, guard_ring, netlist, tech
+from . import devices, islands, tech, tracks
+from .islands import PITCH, Tap
 from .route import Drawing, snap, um
 
-RING_GAP = um(0.5)
-DEVICE_GAP = um(0.6)
-RING_CLEARANCE = um(0.3)
-TRACK_PITCH = um(0.7)
-RISER_PITCH = um(0.7)
-CHANNEL_CLEARANCE = um(0.6)
-SUBSTRATE_CLEARANCE = um(1.5)
-STRAP_INSET = um(0.18)
-MIN_FINGER = 0.78
+THICK_GAP = um(tech.WELL_SPACING)
+THIN_GAP = um(1.5)
+SAME_GAP = um(0.5)
+TAP_GAP = um(0.8)
+TRACK_PITCH = um(0.65)
+TRACK_WIDTH = um(0.2)
+CLEARANCE = um(0.35)
+SPAN_GAP = um(0.51)
+SPINE_STEP = um(0.05)
+LABEL_SIZE = um(0.2)
+RISER_WIDTH = um(0.33)
+M3_AREA = 0.24e6
+
+__all__ = ["Floorplan", "PlaceError", "Tap", "channel_spans"]
 
 
 class PlaceError(RuntimeError):
@@ -25,314 +31,300 @@ class PlaceError(RuntimeError):
 
 @dataclass
 class Placed:
-    device: netlist.Device
-    cell: devices.DeviceCell
+    device: object
     shift: int
-    ring: object = None
-
-    def moved(self, box):
-        return box.moved(self.shift, 0)
 
 
-class DeviceRow:
-    """Place the devices of one subcircuit in a row and route each net on its own track.
+@dataclass
+class Route:
+    net: str
+    x: int
+    y: int
+    row: int
+    channel: int
+    side: str
 
-    Each device gets a second-metal source strap low in its diffusion and a drain
-    strap high in it. Source, drain and gate rise on third metal to a channel of
-    fourth-metal tracks above the row, and bodies fall to a channel below it.
-    A net that needs both channels is joined by a third-metal column past the
-    right end of the row.
+
+def channel_spans(routes):
+    """Return {net: (left, right)} of the nets with at least two routes in one channel."""
+    found = {}
+    for route in routes:
+        found.setdefault(route.net, []).append(route.x)
+    return {net: (min(xs), max(xs)) for net, xs in found.items() if len(xs) >= 2}
+
+
+def column_constraints(routes):
+    """Return (upper, lower) net pairs whose pins face each other within a pitch in one channel."""
+    from_above = [r for r in routes if r.side == "above"]
+    from_below = [r for r in routes if r.side == "below"]
+    pairs = set()
+    for upper in from_above:
+        for lower in from_below:
+            if upper.net != lower.net and abs(upper.x - lower.x) < PITCH:
+                pairs.add((upper.net, lower.net))
+    return sorted(pairs)
+
+
+class Floorplan:
+    """Place a subcircuit as rows of islands, bottom row first, and route it in the channels between them.
+
+    rows is a list of rows, a row a list of islands, and an island a list of
+    device names or a single Tap. Nets local to one row use the channel above
+    it, or the one below if named in below. A net in two neighbouring rows
+    uses the channel between them, and a net in more channels gets a
+    fourth-metal spine. labels names inner nets to label besides the ports.
     """
 
-    def __init__(self, subckt, order=None, substrate=None, rings=False, cache=devices.CACHE):
+    def __init__(self, subckt, rows, below=(), labels=(), cache=devices.CACHE):
         self.subckt = subckt
-        names = order or [device.name for device in subckt.devices]
-        self.devices = [subckt.device(name) for name in names]
-        if len(self.devices) != len(subckt.devices):
-            raise PlaceError(f"{subckt.name}: order names {len(self.devices)} of {len(subckt.devices)} devices")
-        for device in self.devices:
-            if device.finger_w < MIN_FINGER:
-                raise PlaceError(f"{subckt.name}: {device.name} finger {device.finger_w} um is under "
-                                 f"{MIN_FINGER} um, too short for two straps")
-        self.substrate = substrate
-        if substrate and substrate not in subckt.ports:
-            raise PlaceError(f"{subckt.name}: substrate net {substrate} is not a port")
-        self.rings = rings
+        self.below = set(below)
+        self.labels = list(labels)
         self.cache = cache
+        self.rows = [[self._resolve(island) for island in row] for row in rows]
+        named = [item.name for row in self.rows for island in row for item in island if not isinstance(item, Tap)]
+        twice = sorted({name for name in named if named.count(name) > 1})
+        if twice:
+            raise PlaceError(f"{subckt.name}: the floorplan names {', '.join(twice)} more than once")
+        left_out = [d.name for d in subckt.devices if d.name not in named]
+        if left_out:
+            raise PlaceError(f"{subckt.name}: the floorplan leaves out {', '.join(left_out)}")
+        if subckt.parts or subckt.instances:
+            others = [item.name for item in subckt.parts + subckt.instances]
+            raise PlaceError(f"{subckt.name}: the placer draws only MOS devices, not {', '.join(others)}")
+        nets = {n for d in subckt.devices for n in (d.drain, d.gate, d.source, d.body)}
+        nets |= {island[0].net for row in self.rows for island in row if isinstance(island[0], Tap)}
+        unknown = [net for net in self.labels if net not in nets]
+        if unknown:
+            raise PlaceError(f"{subckt.name}: no net {', '.join(unknown)} to label")
 
-    def _in_ring(self, device):
-        return self.rings and device.is_thick
+    def _resolve(self, island):
+        if isinstance(island, Tap):
+            return [island]
+        if not island:
+            raise PlaceError(f"{self.subckt.name}: the floorplan has an empty island")
+        try:
+            return [self.subckt.device(name) for name in island]
+        except Exception as error:
+            raise PlaceError(str(error)) from None
 
     def build(self, path):
-        """Draw the row and write it to path as GDS."""
+        """Place, route and write the cell to path as GDS."""
         layout = db.Layout()
         layout.dbu = 0.001
         top = layout.create_cell(self.subckt.name)
-        draw = Drawing(layout, top)
+        drawing = Drawing(layout, top)
+        try:
+            built = [[islands.build(layout, items, self.cache) for items in row] for row in self.rows]
+        except islands.IslandError as error:
+            raise PlaceError(f"{self.subckt.name}: {error}") from None
 
-        requests = [(d.kind, round(d.finger_w, 3), d.l, d.nf, 0 if self._in_ring(d) else 1)
-                    for d in self.devices]
-        paths = devices.generate(requests, cache=self.cache)
-        loaded = {}
-        for request in requests:
-            if request not in loaded:
-                loaded[request] = devices.DeviceCell(layout, paths[request])
+        self._line_rows(built)
+        routes = self._choose_channels(built)
+        spines = self._spines(routes)
+        assigned = self._assign(routes, spines)
+        self._stack(built, assigned)
+        for row, y in zip(built, self.row_y):
+            for island in row:
+                island.draw(drawing, island.x, y)
+        self._draw_routes(drawing, routes, spines, assigned)
+        self._label(drawing, built, routes, spines, assigned)
 
-        placed = self._place(top, draw, [loaded[r] for r in requests])
-        self.placed = placed
-        self._fill_wells(draw, placed)
-        top_nets, bottom_nets = self._connect_devices(draw, placed)
-        self._route_channels(draw, placed, top_nets, bottom_nets)
-
+        self.placed = [Placed(m.device, island.x + m.shift) for row in built for island in row
+                       for m in island.members]
+        self.area_um2 = top.bbox().area() / 1e6
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         layout.write(str(path))
-        print(f"placer: wrote {self.subckt.name} with {len(placed)} devices to {path}")
+        print(f"placer: wrote {self.subckt.name}, {len(self.placed)} devices in {len(built)} row(s), "
+              f"{top.bbox().width() / 1000:.2f} x {top.bbox().height() / 1000:.2f} um, to {path}")
         return path
 
-    # group neighbours that share one guard ring
-    def _slots(self, cells):
-        slots = []
-        for device, cell in zip(self.devices, cells):
-            last = slots[-1] if slots else None
-            if (self._in_ring(device) and last and last["ring"] and last["kind"] == device.kind
-                    and last["body"] == device.body):
-                last["members"].append((device, cell))
+    # place the islands of each row left to right
+    def _line_rows(self, built):
+        for row in built:
+            right = None
+            previous = None
+            for island in row:
+                box = island.box
+                if previous is None:
+                    island.x = -box.left
+                else:
+                    island.x = right + _gap(previous, island) - box.left
+                right = island.x + box.right
+                previous = island
+
+    # send each pin to a channel: channel c lies above row c, and channel -1 below row 0
+    def _choose_channels(self, built):
+        pins = [(r, island.x + pin.x, pin.y, pin.net) for r, row in enumerate(built)
+                for island in row for pin in island.pins]
+        rows_of = {}
+        for r, _, _, net in pins:
+            rows_of.setdefault(net, set()).add(r)
+        routes = []
+        for r, x, y, net in pins:
+            used = sorted(rows_of[net])
+            if len(used) == 1:
+                channel = r - 1 if net in self.below else r
+            elif len(used) == 2 and used[1] == used[0] + 1:
+                channel = used[0]
             else:
-                slots.append({"ring": self._in_ring(device), "kind": device.kind, "body": device.body,
-                              "members": [(device, cell)]})
-        return slots
+                channel = r
+            side = "below" if channel == r else "above"
+            routes.append(Route(net, x, y, r, channel, side))
+        return routes
 
-    # place the slots left to right
-    def _place(self, top, draw, cells):
-        placed = []
-        previous = None
-        for slot in self._slots(cells):
-            if slot["ring"]:
-                # line up bare devices inside one ring
-                members = []
-                x = 0
-                for device, cell in slot["members"]:
-                    shift = x - cell.bbox.left
-                    members.append(Placed(device, cell, shift))
-                    x = shift + cell.bbox.right + DEVICE_GAP
-                inner = db.Box(0, min(m.cell.bbox.bottom for m in members),
-                               x - DEVICE_GAP, max(m.cell.bbox.top for m in members)).enlarged(
-                                   RING_CLEARANCE, RING_CLEARANCE)
-                reach = guard_ring.reach(inner)
-                left_edge, right_edge = reach.left, reach.right
-            else:
-                device, cell = slot["members"][0]
-                members = [Placed(device, cell, 0)]
-                left_edge, right_edge = cell.bbox.left, cell.bbox.right
-                left_ring = cell.ring.left
-
-            # space this slot from the one before
-            if previous is None:
-                offset = -left_edge
-            elif not slot["ring"] and not previous["ring"] and previous["kind"] == slot["kind"] \
-                    and previous["body"] == slot["body"]:
-                offset = previous["ring_right"] + RING_GAP - left_ring
-            else:
-                offset = previous["right"] + um(tech.WELL_SPACING) - left_edge
-
-            for member in members:
-                member.shift += offset
-                top.insert(db.CellInstArray(member.cell.cell.cell_index(), db.Trans(member.shift, 0)))
-                placed.append(member)
-            if slot["ring"]:
-                ring = guard_ring.draw(draw, inner.moved(offset, 0), "n" if slot["kind"].startswith("p") else "p",
-                                       thick=True)
-                for member in members:
-                    member.ring = ring
-            previous = {"ring": slot["ring"], "kind": slot["kind"], "body": slot["body"],
-                        "right": right_edge + offset,
-                        "ring_right": (members[-1].cell.ring.right + offset) if not slot["ring"] else None}
-        return placed
-
-    # merge wells, thick-oxide marker and ring implant of neighbours on one body
-    def _fill_wells(self, draw, placed):
-        for left, right in zip(placed, placed[1:]):
-            if left.ring is not None and left.ring is right.ring:
-                self._fill_between(draw, left, right, tech.HVNTM)
-            if left.ring or right.ring:
-                continue
-            if left.device.kind != right.device.kind or left.device.body != right.device.body:
-                continue
-            if left.device.is_pmos:
-                bottom = max(left.cell.bbox.bottom, right.cell.bbox.bottom)
-                top = min(left.cell.bbox.top, right.cell.bbox.top)
-                draw.box(tech.NWELL, left.moved(left.cell.bbox).right - 1, bottom,
-                         right.moved(right.cell.bbox).left + 1, top)
-            if left.device.is_thick:
-                bottom = max(left.cell.bbox.bottom, right.cell.bbox.bottom)
-                top = min(left.cell.bbox.top, right.cell.bbox.top)
-                draw.box(tech.HVI, left.moved(left.cell.bbox).right - 1, bottom,
-                         right.moved(right.cell.bbox).left + 1, top)
-            implant = tech.NSDM if left.device.is_pmos else tech.PSDM
-            outer = [self._implant_box(item, implant) for item in (left, right)]
-            draw.box(implant, outer[0].right - 1, max(outer[0].bottom, outer[1].bottom),
-                     outer[1].left + 1, min(outer[0].top, outer[1].top))
-
-    # bridge a layer that both neighbours draw, across the gap between them
-    def _fill_between(self, draw, left, right, layer):
-        boxes = [self._implant_box(item, layer) for item in (left, right)]
-        if any(box.empty() for box in boxes):
-            return
-        draw.box(layer, boxes[0].right - 1, max(boxes[0].bottom, boxes[1].bottom),
-                 boxes[1].left + 1, min(boxes[0].top, boxes[1].top))
-
-    def _implant_box(self, item, implant):
-        index = item.cell.layout.find_layer(*implant)
-        if index is None:
-            return db.Box()
-        return item.moved(item.cell.cell.bbox_per_layer(index))
-
-    # strap sources and drains, join gate pads, and start the risers
-    def _connect_devices(self, draw, placed):
-        top_nets, bottom_nets = {}, {}
-        for item in placed:
-            device, cell = item.device, item.cell
-            strips = [item.moved(box) for box in cell.strips]
-            diff = item.moved(cell.diff)
-            centre = (diff.left + diff.right) // 2
-            sources, drains = strips[0::2], strips[1::2]
-            bars = [self._gate_bar(item, pads) for pads in (cell.top_pads, cell.bottom_pads) if pads]
-
-            # raise the gate over the centre
-            x_gate = snap(centre)
-
-            # split the gate where a bar misses the centre
-            # two fingers contacted on opposite sides leave the bars apart, so the top bar rises and the bottom falls
-            split = any(not bar.left <= x_gate <= bar.right for bar in bars)
-            if split:
-                x_gate = snap(bars[0].center().x)
-            x_falling = [snap(bar.center().x) for bar in bars if split and bar.top <= diff.bottom]
-            x_source = min([_mid(sources[0]), x_gate - RISER_PITCH] + [x - RISER_PITCH for x in x_falling])
-            x_drain = max(_mid(drains[-1]), x_gate + RISER_PITCH)
-            x_body = max([x_gate] + x_falling) + RISER_PITCH
-            y_source = diff.bottom + STRAP_INSET
-            y_drain = diff.top - STRAP_INSET
-            strap = draw.pad_size(2) - um(0.05)
-
-            # draw second-metal straps
-            for boxes, y, x_end, net in ((sources, y_source, x_source, device.source),
-                                         (drains, y_drain, x_drain, device.drain)):
-                xs = [_mid(box) for box in boxes]
-                for x in xs:
-                    draw.via_stack(x, y, 1, 2)
-                draw.wire(tech.MET2, min(xs + [x_end]), y, max(xs + [x_end]), y, strap)
-                draw.via_stack(x_end, y, 2, 3)
-                top_nets.setdefault(net, []).append((x_end, y))
-
-            # draw the gate bars
-            for bar in bars:
-                falls = split and bar.top <= diff.bottom
-                x = snap(bar.center().x) if falls else x_gate
-                if not bar.left <= x <= bar.right:
-                    raise PlaceError(f"{device.name}: gate riser at {x} misses its gate bar {bar}")
-                draw.box(tech.MET1, bar.left, bar.bottom, bar.right, bar.top)
-
-                # push the via pads away from the diffusion to keep strap spacing
-                half = draw.pad_size(2) // 2
-                y_gate = bar.bottom + half if bar.bottom >= diff.top else bar.top - half
-                draw.via_stack(x, snap(y_gate), 1, 3)
-                nets = bottom_nets if falls else top_nets
-                nets.setdefault(device.gate, []).append((x, snap(y_gate)))
-
-            # drop the body, once per ring
-            if item.ring is not None:
-                if any(other.ring is item.ring for other in placed[:placed.index(item)]):
+    # give every net that uses more than one channel a fourth-metal column
+    def _spines(self, routes):
+        channels_of = {}
+        for route in routes:
+            channels_of.setdefault(route.net, set()).add(route.channel)
+        needed = sorted(net for net, channels in channels_of.items() if len(channels) > 1)
+        width = max(route.x for route in routes) + PITCH
+        spines = {}
+        for net in needed:
+            channels = channels_of[net]
+            blocked = [r.x for r in routes if r.channel in channels and r.net != net] + list(spines.values())
+            spans = []
+            for channel in channels:
+                xs = [r.x for r in routes if r.net == net and r.channel == channel]
+                spans.append((min(xs), max(xs)))
+            best = None
+            for x in range(0, snap(width) + 1, SPINE_STEP):
+                if any(abs(x - other) < PITCH for other in blocked):
                     continue
-                bar = item.ring.bottom_strap
-            else:
-                bar = item.moved(cell.body_bar)
-            if not bar.left <= x_body <= bar.right:
-                raise PlaceError(f"{device.name}: body riser at {x_body} misses its body bar {bar}")
-            y_body = snap(bar.center().y)
-            draw.via_stack(x_body, y_body, 1, 3)
-            bottom_nets.setdefault(device.body, []).append((x_body, y_body))
-        return top_nets, bottom_nets
+                cost = sum(max(0, left - x) + max(0, x - right) for left, right in spans)
+                if best is None or cost < best[0]:
+                    best = (cost, x)
+            if best is None:
+                raise PlaceError(f"{self.subckt.name}: no free column for the spine of {net}")
+            spines[net] = best[1]
+        return spines
 
-    @staticmethod
-    def _gate_bar(item, pads):
-        pads = [item.moved(box) for box in pads]
-        return db.Box(min(p.left for p in pads), pads[0].bottom, max(p.right for p in pads), pads[0].top)
+    # run the left-edge assignment in every channel
+    def _assign(self, routes, spines):
+        assigned = {}
+        for channel in sorted({r.channel for r in routes}):
+            here = [r for r in routes if r.channel == channel]
+            here += [Route(net, x, 0, None, channel, "spine") for net, x in spines.items()
+                     if any(r.net == net for r in here)]
+            spans = channel_spans(here)
+            try:
+                assigned[channel] = tracks.assign(spans, column_constraints(here), gap=SPAN_GAP)
+            except tracks.TrackError as error:
+                raise PlaceError(f"{self.subckt.name}: channel {channel}: {error}") from None
+        self.spans = {channel: channel_spans([r for r in routes if r.channel == channel] +
+                                             [Route(n, x, 0, None, channel, "spine") for n, x in spines.items()
+                                              if any(r.net == n and r.channel == channel for r in routes)])
+                      for channel in assigned}
+        return assigned
 
-    # lay the tracks, risers and end columns
-    def _route_channels(self, draw, placed, top_nets, bottom_nets):
-        boxes = [item.ring.well if item.ring else item.moved(item.cell.bbox) for item in placed]
-        row = db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
-                     max(b.right for b in boxes), max(b.top for b in boxes))
-        both = [net for net in top_nets if net in bottom_nets]
-        if self.substrate and self.substrate in top_nets:
-            both.append(self.substrate)
-        left = row.left
-        right = row.right + CHANNEL_CLEARANCE + RISER_PITCH * len(both)
-        m3 = um(tech.METALS[3][1])
-        m4 = draw.pad_size(4)
+    # stack the rows, each clear of the channel below it
+    def _stack(self, built, assigned):
+        count = {c: (max(tracks.values()) + 1 if tracks else 0) for c, tracks in assigned.items()}
+        boxes = [_union([island.box.moved(island.x, 0) for island in row]) for row in built]
+        routed = [_union([island.routed.moved(island.x, 0) for island in row if island.routed]) for row in built]
+        self.row_y = [0]
+        self.track_top = {}
+        below = count.get(-1, 0)
+        if below:
+            self.track_top[-1] = routed[0].bottom - CLEARANCE
+        for r in range(1, len(built)):
+            y = self.row_y[-1]
+            bottom = y + routed[r - 1].top + CLEARANCE
+            tracks_here = count.get(r - 1, 0)
+            self.track_top[r - 1] = bottom + max(tracks_here - 1, 0) * TRACK_PITCH
+            thick = any(island.thick for island in built[r - 1] + built[r])
+            gap = THICK_GAP if thick else THIN_GAP
+            clear = self.track_top[r - 1] if tracks_here else y + routed[r - 1].top
+            lift = max(y + boxes[r - 1].top + gap - boxes[r].bottom, clear + CLEARANCE - routed[r].bottom)
+            self.row_y.append(snap(lift))
+        last = len(built) - 1
+        tracks_top = count.get(last, 0)
+        self.track_top[last] = self.row_y[last] + routed[last].top + CLEARANCE + max(tracks_top - 1, 0) * TRACK_PITCH
 
-        tracks = {}
-        for index, net in enumerate(sorted(top_nets, key=self._port_order)):
-            tracks[("top", net)] = snap(row.top + CHANNEL_CLEARANCE + index * TRACK_PITCH)
-        for index, net in enumerate(sorted(bottom_nets, key=self._port_order)):
-            tracks[("bottom", net)] = snap(row.bottom - CHANNEL_CLEARANCE - index * TRACK_PITCH)
-        lowest = min([y for (side, _), y in tracks.items() if side == "bottom"], default=row.bottom)
-        if self.substrate:
-            tracks[("substrate", self.substrate)] = snap(min(lowest, row.bottom) - SUBSTRATE_CLEARANCE)
+    def _track_y(self, channel, track):
+        return self.track_top[channel] - track * TRACK_PITCH
 
-        for (side, net), y in tracks.items():
-            if side == "substrate":
-                self._substrate_tap(draw, left, right, y)
+    # draw the risers, tracks and spines
+    def _draw_routes(self, drawing, routes, spines, assigned):
+        for channel, tracks_here in assigned.items():
+            for net, track in tracks_here.items():
+                left, right = self.spans[channel][net]
+                y = self._track_y(channel, track)
+                drawing.wire(tech.MET2, left, y, right, y, TRACK_WIDTH)
+        for route in routes:
+            track = assigned.get(route.channel, {}).get(route.net)
+            y_pin = self.row_y[route.row] + route.y
+            if track is None:
+                _stub(drawing, route.x, y_pin, RISER_WIDTH)
                 continue
-            draw.wire(tech.MET4, left, y, right, y, m4)
-            starts = top_nets[net] if side == "top" else bottom_nets[net]
-            for x, y_start in starts:
-                draw.wire(tech.MET3, x, y_start, x, y, m3)
-                draw.via_stack(x, y, 3, 4)
+            y_track = self._track_y(route.channel, track)
+            drawing.wire(tech.MET3, route.x, y_pin, route.x, y_track, RISER_WIDTH)
 
-        # join nets that use both channels
-        for index, net in enumerate(both):
-            x = snap(row.right + CHANNEL_CLEARANCE + index * RISER_PITCH + RISER_PITCH // 2)
-            y_top = tracks[("top", net)]
-            y_bottom = tracks.get(("bottom", net), tracks.get(("substrate", net)))
-            draw.wire(tech.MET3, x, y_bottom, x, y_top, m3)
-            draw.via_stack(x, y_top, 3, 4)
-            draw.via_stack(x, y_bottom, 3, 4)
+            # join a pin that meets its own net's pin from the other side within a pitch on third metal, with one via
+            partner = [other for other in routes if route.side == "above" and other.side == "below"
+                       and (other.net, other.channel) == (route.net, route.channel) and abs(other.x - route.x) < PITCH]
+            if partner:
+                x = partner[0].x
+                drawing.wire(tech.MET3, min(route.x, x), y_track, max(route.x, x), y_track, RISER_WIDTH)
+                continue
+            drawing.via_stack(route.x, y_track, 2, 3)
+        for net, x in spines.items():
+            ys = [self._track_y(c, t[net]) for c, t in assigned.items() if net in t]
+            for y in ys:
+                drawing.via_stack(x, y, 2, 4)
+                _stub(drawing, x, y, drawing.pad_size(3))
+            drawing.wire(tech.MET4, x, min(ys), x, max(ys), um(tech.METALS[4][1]))
 
-        # label each port on its fourth-metal track
-        for port in self.subckt.ports:
-            found = [y for (side, net), y in tracks.items() if net == port]
-            if not found:
-                raise PlaceError(f"{self.subckt.name}: port {port} has no track")
-            y = found[0]
-            draw.pin(4, db.Box(left, y - m4 // 2, left + um(1.0), y + m4 - m4 // 2), port)
-
-    def _port_order(self, net):
-        ports = self.subckt.ports
-        return (ports.index(net) if net in ports else len(ports), net)
-
-    # draw the substrate tap and its via stacks
-    def _substrate_tap(self, draw, left, right, y):
-        half = um(tech.TAP_WIDTH) // 2
-        enclosure = um(tech.IMPLANT_ENCLOSURE)
-        contact = um(tech.CONTACT)
-        draw.box(tech.TAP, left, y - half, right, y + half)
-        draw.box(tech.PSDM, left - enclosure, y - half - enclosure, right + enclosure, y + half + enclosure)
-        draw.box(tech.LI, left, y - um(0.165), right, y + um(0.165))
-        draw.box(tech.MET1, left, y - um(0.165), right, y + um(0.165))
-
-        # contact the tap along its length
-        end = um(tech.CONTACT_MARGIN) + contact // 2
-        for x in range(left + end, right - end + 1, um(tech.CONTACT_PITCH)):
-            draw.centred(tech.LICON, x, y, contact, contact)
-            draw.centred(tech.MCON, x, y, contact, contact)
-
-        # rise to the fourth-metal track
-        for x in range(left + um(0.5), right - um(0.5) + 1, um(2.0)):
-            draw.via_stack(snap(x), y, 1, 4)
-            draw.centred(tech.MET3, snap(x), y, um(0.7), um(0.38))
-        draw.wire(tech.MET4, left, y, right, y, draw.pad_size(4))
+    # label the ports and the named inner nets on their widest shape
+    def _label(self, drawing, built, routes, spines, assigned):
+        for net in self.subckt.ports + self.labels:
+            port = net in self.subckt.ports
+            if net in spines:
+                ys = [self._track_y(c, t[net]) for c, t in assigned.items() if net in t]
+                box = _square(spines[net], (min(ys) + max(ys)) // 2)
+                level = 4
+            else:
+                channel = next((c for c, t in assigned.items() if net in t), None)
+                if channel is not None:
+                    left, _ = self.spans[channel][net]
+                    y = self._track_y(channel, assigned[channel][net])
+                    box = _square(left, y)
+                    level = 2
+                else:
+                    found = [r for r in routes if r.net == net]
+                    if not found:
+                        raise PlaceError(f"{self.subckt.name}: {'port' if port else 'net'} {net} reaches no device")
+                    route = found[0]
+                    y = self.row_y[route.row] + route.y
+                    box = _square(route.x, y)
+                    level = 3
+            if port:
+                drawing.pin(level, box, net)
+            else:
+                drawing.label(level, box, net)
 
 
-def _mid(box):
-    return snap((box.left + box.right) // 2)
+def _gap(left, right):
+    if "tap" in (left.kind, right.kind):
+        return TAP_GAP
+    if left.thick or right.thick:
+        return THICK_GAP
+    if left.kind == right.kind and left.body == right.body:
+        return SAME_GAP
+    return THIN_GAP
+
+
+# stretch a lone third-metal pad to the minimum area
+def _stub(drawing, x, y, width):
+    height = -(-int(M3_AREA / width) // 10) * 10
+    drawing.centred(tech.MET3, x, y, width, height)
+
+
+# a label square small enough to sit on any via pad
+def _square(x, y):
+    return db.Box(x - LABEL_SIZE // 2, y - LABEL_SIZE // 2, x + LABEL_SIZE // 2, y + LABEL_SIZE // 2)
+
+
+def _union(boxes):
+    return db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
+                  max(b.right for b in boxes), max(b.top for b in boxes))

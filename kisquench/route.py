@@ -70,3 +70,8 @@ class Drawing:
         self.cell.shapes(self.layer(tech.PIN[metal])).insert(box)
         label = db.Text(name, db.Trans(box.center()))
         self.cell.shapes(self.layer(tech.LABEL[metal])).insert(label)
+
+    def label(self, level, box, name):
+        """Draw a label without a pin on metal level at the centre of box."""
+        metal = tech.METALS[level][0]
+        self.cell.shapes(self.layer(tech.LABEL[metal])).insert(db.Text(name, db.Trans(box.center())))

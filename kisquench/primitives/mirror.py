@@ -1,14 +1,18 @@
 """Cascoded current mirror layout."""
 
 from .. import netlist
-from ..placer import DeviceRow
+from ..placer import Floorplan, Tap
 from . import main
+
+# the four thick pMOS share one n+ ring, reference pair beside the output pair,
+# and a substrate tap carries VSS
+ROWS = [[["XM3", "XM1", "XM2", "XM4"], Tap("VSS")]]
 
 
 def build(schematic, gds, name="cascode_mirror"):
-    """Lay out the mirror of schematic into gds, with the reference pair beside the output pair."""
+    """Lay out the mirror of schematic into gds."""
     subckt = netlist.read(schematic, name)
-    return DeviceRow(subckt, order=["XM3", "XM1", "XM2", "XM4"], substrate="VSS").build(gds)
+    return Floorplan(subckt, ROWS, below=["VDDH"]).build(gds)
 
 
 if __name__ == "__main__":

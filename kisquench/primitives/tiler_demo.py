@@ -1,18 +1,18 @@
 """Tiler demonstration cell."""
 
 from .. import netlist, tiling
-from ..placer import DeviceRow
+from ..placer import Floorplan, Tap
 from . import main
 
 
 def build(schematic, gds, name="tiler_demo", tie="VDD", substrate="VSS"):
-    """Lay out the unit devices of schematic between two dummies tied to tie."""
+    """Lay out the unit devices of schematic on one n-well between two dummies tied to tie."""
     subckt = netlist.read(schematic, name)
     units = [d.name for d in subckt.devices]
     padded, order = tiling.with_dummies(subckt, units, tie)
-    row = DeviceRow(padded, order=order, substrate=substrate)
-    row.build(gds)
-    pitch = tiling.check(row.placed, len(units))
+    plan = Floorplan(padded, [[order, Tap(substrate)]])
+    plan.build(gds)
+    pitch = tiling.check(plan.placed, len(units))
     print(f"tiler: {len(units)} units and 2 dummies at a pitch of {pitch / 1000:.3f} um")
     return gds
 

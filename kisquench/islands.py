@@ -1,0 +1,316 @@
+"""Device islands: bare devices side by side in one ring or on one tap."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import devices, guard_ring, tech
+from .route import Drawing, snap, um
+
+PITCH = um(0.7)
+DEVICE_GAP = um(0.2)
+RING_CLEARANCE = um(0.3)
+STRAP_INSET = um(0.18)
+TAP_GAP = um(0.3)
+WELL_TAP_ENCLOSURE = um(0.18)
+TAP_LENGTH = um(1.0)
+MIN_FINGER = 0.78
+
+
+class IslandError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Tap:
+    """A substrate tap on net, placed as an island of its own."""
+
+    net: str
+
+
+@dataclass
+class Pin:
+    net: str
+    x: int
+    y: int
+    name: str
+
+
+@dataclass
+class Member:
+    device: object
+    cell: devices.DeviceCell
+    shift: int
+    lift: int = 0
+
+    def moved(self, box):
+        return box.moved(self.shift, self.lift)
+
+
+class Sketch(Drawing):
+    """A drawing that keeps its boxes to be placed later."""
+
+    def __init__(self):
+        super().__init__(None, None)
+        self.boxes = []
+
+    def box(self, pair, left, bottom, right, top):
+        box = db.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+        self.boxes.append((pair, box))
+        return box
+
+    def extent(self):
+        boxes = [box for _, box in self.boxes]
+        return db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
+                      max(b.right for b in boxes), max(b.top for b in boxes))
+
+    def extent_on(self, pairs):
+        boxes = [box for pair, box in self.boxes if pair in pairs]
+        if not boxes:
+            return None
+        return db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
+                      max(b.right for b in boxes), max(b.top for b in boxes))
+
+
+class Island:
+    """Devices of one kind and body side by side, with their ring or shared tap, and their pins.
+
+    Coordinates are the island's own until draw() moves it into place.
+    """
+
+    def __init__(self, members, kind, body, thick):
+        self.members = members
+        self.kind = kind
+        self.body = body
+        self.thick = thick
+        self.sketch = Sketch()
+        self.pins = []
+
+    @property
+    def label(self):
+        return ",".join(member.device.name for member in self.members) or f"tap {self.body}"
+
+    @property
+    def box(self):
+        """Return the extent of everything the island draws."""
+        boxes = [self.sketch.extent()] + [member.moved(member.cell.bbox) for member in self.members]
+        return db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
+                      max(b.right for b in boxes), max(b.top for b in boxes))
+
+    @property
+    def routed(self):
+        """Return the extent of the island's second and third metal."""
+        return self.sketch.extent_on({tech.MET2, tech.MET3})
+
+    def draw(self, drawing, dx, dy):
+        """Insert the devices and replay the shapes moved by (dx, dy)."""
+        for member in self.members:
+            drawing.cell.insert(db.CellInstArray(member.cell.cell.cell_index(),
+                                                 db.Trans(member.shift + dx, member.lift + dy)))
+        for pair, box in self.sketch.boxes:
+            drawing.box(pair, box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
+
+
+def build(layout, items, cache=devices.CACHE):
+    """Return the island of items, a list of devices or one Tap."""
+    if len(items) == 1 and isinstance(items[0], Tap):
+        return _tap_island(items[0].net)
+    first = items[0]
+    for device in items[1:]:
+        if (device.kind, device.body) != (first.kind, first.body):
+            raise IslandError(f"{device.name} ({device.kind} on {device.body}) cannot share an island with "
+                              f"{first.name} ({first.kind} on {first.body})")
+    for device in items:
+        if device.finger_w < MIN_FINGER:
+            raise IslandError(f"{device.name} finger {device.finger_w} um is under {MIN_FINGER} um, "
+                              f"too short for two straps")
+    requests = [(d.kind, round(d.finger_w, 3), d.l, d.nf, 0) for d in items]
+    paths = devices.generate(requests, cache=cache)
+    cells = {}
+    members = []
+    for device, request in zip(items, requests):
+        if request not in cells:
+            cells[request] = devices.DeviceCell(layout, paths[request])
+        cell = cells[request]
+        members.append(Member(device, cell, 0, -cell.diff.bottom))
+
+    island = Island(members, first.kind, first.body, first.is_thick)
+    if island.thick:
+        _ring_island(island)
+    else:
+        _strip_island(island)
+    return island
+
+
+# pin columns of one device relative to its own origin
+def _columns(cell):
+    """Return the columns of the source, gate, drain and, where a finger is contacted below, the lower gate."""
+    if not cell.top_pads:
+        raise IslandError(f"{cell.cell.name}: no gate contact above the diffusion")
+    bar = _gate_bar(cell.top_pads)
+    x_gate = snap(cell.bbox.center().x)
+    if not bar.left <= x_gate <= bar.right:
+        x_gate = snap(bar.center().x)
+    sources, drains = cell.strips[0::2], cell.strips[1::2]
+    columns = {"S": min(_mid(sources[0]), x_gate - PITCH), "G": x_gate,
+               "D": max(_mid(drains[-1]), x_gate + PITCH)}
+    if cell.bottom_pads:
+        columns["GB"] = columns["S"] - PITCH
+    return columns
+
+
+def _gate_bar(pads):
+    return db.Box(min(p.left for p in pads), pads[0].bottom, max(p.right for p in pads), pads[0].top)
+
+
+# line the devices up left to right, each column a pitch clear of the last
+def _line_up(island, start_column):
+    last_column = start_column
+    last_edge = None
+    for member in island.members:
+        cell = member.cell
+        columns = sorted(_columns(cell).values())
+        shift = last_column + PITCH - columns[0]
+        if last_edge is not None:
+            shift = max(shift, last_edge + DEVICE_GAP - cell.bbox.left)
+        member.shift = snap(shift)
+        last_column = member.shift + columns[-1]
+        last_edge = member.shift + cell.bbox.right
+
+
+def _connect(island):
+    """Strap sources and drains on second metal and bring every terminal to a third-metal pin."""
+    draw = island.sketch
+    strap = draw.pad_size(2) - um(0.05)
+    for member in island.members:
+        device, cell = member.device, member.cell
+        columns = {key: x + member.shift for key, x in _columns(cell).items()}
+        strips = [member.moved(box) for box in cell.strips]
+        diff = member.moved(cell.diff)
+        y_source = diff.bottom + STRAP_INSET
+        y_drain = diff.top - STRAP_INSET
+
+        # draw second-metal straps
+        for boxes, y, key, net in ((strips[0::2], y_source, "S", device.source),
+                                   (strips[1::2], y_drain, "D", device.drain)):
+            xs = [_mid(box) for box in boxes]
+            for x in xs:
+                draw.via_stack(x, y, 1, 2)
+            draw.wire(tech.MET2, min(xs + [columns[key]]), y, max(xs + [columns[key]]), y, strap)
+            draw.via_stack(columns[key], y, 2, 3)
+            island.pins.append(Pin(net, columns[key], y, f"{device.name}.{key}"))
+
+        # join the gate pads above the diffusion and lift the gate clear of the drain strap
+        half = draw.pad_size(2) // 2
+        bar = member.moved(_gate_bar(cell.top_pads))
+        draw.box(tech.MET1, bar.left, bar.bottom, bar.right, bar.top)
+        y_gate = snap(bar.bottom + half)
+        draw.via_stack(columns["G"], y_gate, 1, 3)
+        island.pins.append(Pin(device.gate, columns["G"], y_gate, f"{device.name}.G"))
+
+        # carry the fingers contacted below the diffusion to a column of their own on second metal
+        if cell.bottom_pads:
+            bar = member.moved(_gate_bar(cell.bottom_pads))
+            draw.box(tech.MET1, bar.left, bar.bottom, bar.right, bar.top)
+            y = snap(bar.top - half)
+            xs = [_mid(member.moved(pad)) for pad in cell.bottom_pads]
+            for x in xs:
+                draw.via_stack(x, y, 1, 2)
+            draw.wire(tech.MET2, min(xs + [columns["GB"]]), y, max(xs), y, strap)
+            draw.via_stack(columns["GB"], y, 2, 3)
+            island.pins.append(Pin(device.gate, columns["GB"], y, f"{device.name}.GB"))
+
+
+# thick devices inside one closed tap ring
+def _ring_island(island):
+    kind = "n" if island.members[0].device.is_pmos else "p"
+    width = um(tech.TAP_WIDTH)
+    _line_up(island, 0)
+    first = island.members[0]
+    first_column = first.shift + min(_columns(first.cell).values())
+
+    # widen the ring on the left so that the body pin on its left side keeps a pitch from the first column
+    boxes = [m.moved(m.cell.bbox) for m in island.members]
+    inner = db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
+                   max(b.right for b in boxes), max(b.top for b in boxes)).enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    inner.left = min(inner.left, snap(first_column - PITCH - width // 2 + width))
+    _cover(island)
+    ring = guard_ring.draw(island.sketch, inner, kind, thick=True)
+    island.ring = ring
+    _connect(island)
+
+    # lift the body from the ring's lower left corner
+    x = snap(ring.outer.left + width // 2)
+    y = snap(ring.outer.bottom + width // 2)
+    island.sketch.via_stack(x, y, 1, 3)
+    island.pins.append(Pin(island.body, x, y, f"ring {island.body}"))
+
+
+# thin devices sharing one tap strip below them, with the body pin at its left end
+def _strip_island(island):
+    pmos = island.members[0].device.is_pmos
+    width = um(tech.TAP_WIDTH)
+    _line_up(island, 0)
+    _cover(island)
+    _connect(island)
+    draw = island.sketch
+    cells = [m.moved(m.cell.bbox) for m in island.members]
+    routed = draw.extent_on({tech.MET2, tech.MET3})
+    left = min([b.left for b in cells] + [routed.left, -(width // 2 + um(0.1))])
+    right = max([b.right for b in cells] + [routed.right])
+    metal = draw.extent_on({tech.MET1})
+    top = min([b.bottom for b in cells] + [metal.bottom]) - TAP_GAP
+    tap = db.Box(snap(left), top - width, snap(right), top)
+    _tap(draw, tap, "n" if pmos else "p")
+    if pmos:
+        wells = cells + [tap.enlarged(WELL_TAP_ENCLOSURE, WELL_TAP_ENCLOSURE)]
+        draw.box(tech.NWELL, min(b.left for b in wells), min(b.bottom for b in wells),
+                 max(b.right for b in wells), max(b.top for b in wells))
+    island.tap = tap
+    y = snap(tap.center().y)
+    draw.via_stack(0, y, 1, 3)
+    island.pins.append(Pin(island.body, 0, y, f"tap {island.body}"))
+
+
+def _tap_island(net):
+    island = Island([], "tap", net, False)
+    width = um(tech.TAP_WIDTH)
+    tap = db.Box(0, 0, TAP_LENGTH, width)
+    _tap(island.sketch, tap, "p")
+    island.tap = tap
+    x, y = snap(TAP_LENGTH // 2), snap(width // 2)
+    island.sketch.via_stack(x, y, 1, 3)
+    island.pins.append(Pin(net, x, y, f"tap {net}"))
+    return island
+
+
+# draw a contacted tap strip with its implant
+def _tap(draw, box, kind):
+    enclosure = um(tech.IMPLANT_ENCLOSURE)
+    implant = tech.PSDM if kind == "p" else tech.NSDM
+    draw.box(tech.TAP, box.left, box.bottom, box.right, box.top)
+    draw.box(tech.LI, box.left, box.bottom, box.right, box.top)
+    draw.box(tech.MET1, box.left, box.bottom, box.right, box.top)
+    grown = box.enlarged(enclosure, enclosure)
+    draw.box(implant, grown.left, grown.bottom, grown.right, grown.top)
+    guard_ring.contacts(draw, box)
+
+
+# cover the gaps between neighbours with their implant, well and thick-oxide layers
+def _cover(island):
+    layout = island.members[0].cell.layout
+    pairs = (tech.NSDM, tech.PSDM, tech.NWELL, tech.HVI, tech.HVNTM)
+    for pair in pairs:
+        index = layout.find_layer(*pair)
+        if index is None:
+            continue
+        boxes = [m.cell.cell.bbox_per_layer(index) for m in island.members]
+        boxes = [m.moved(b) for m, b in zip(island.members, boxes) if not b.empty()]
+        if len(boxes) < 2:
+            continue
+        island.sketch.box(pair, min(b.left for b in boxes), min(b.bottom for b in boxes),
+                          max(b.right for b in boxes), max(b.top for b in boxes))
+
+
+def _mid(box):
+    return snap((box.left + box.right) // 2)
