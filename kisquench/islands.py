@@ -15,6 +15,8 @@ TAP_GAP = um(0.3)
 WELL_TAP_ENCLOSURE = um(0.18)
 TAP_LENGTH = um(1.0)
 MIN_FINGER = 0.78
+NARROW_DROP = um(0.3)
+NARROW_STEP = um(0.55)
 
 
 class IslandError(RuntimeError):
@@ -42,6 +44,7 @@ class Member:
     cell: devices.DeviceCell
     shift: int
     lift: int = 0
+    tied: bool = False
 
     def moved(self, box):
         return box.moved(self.shift, self.lift)
@@ -111,8 +114,11 @@ class Island:
             drawing.box(pair, box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
 
 
-def build(layout, items, cache=devices.CACHE):
-    """Return the island of items, a list of devices or one Tap."""
+def build(layout, items, cache=devices.CACHE, loaded=None):
+    """Return the island of items, a list of devices or one Tap.
+
+    loaded maps each device request to its cell already read into layout, and is shared by the islands of one cell.
+    """
     if len(items) == 1 and isinstance(items[0], Tap):
         return _tap_island(items[0].net)
     first = items[0]
@@ -120,19 +126,17 @@ def build(layout, items, cache=devices.CACHE):
         if (device.kind, device.body) != (first.kind, first.body):
             raise IslandError(f"{device.name} ({device.kind} on {device.body}) cannot share an island with "
                               f"{first.name} ({first.kind} on {first.body})")
-    for device in items:
-        if device.finger_w < MIN_FINGER:
-            raise IslandError(f"{device.name} finger {device.finger_w} um is under {MIN_FINGER} um, "
-                              f"too short for two straps")
     requests = [(d.kind, round(d.finger_w, 3), d.l, d.nf, 0) for d in items]
     paths = devices.generate(requests, cache=cache)
-    cells = {}
+    cells = {} if loaded is None else loaded
     members = []
     for device, request in zip(items, requests):
         if request not in cells:
             cells[request] = devices.DeviceCell(layout, paths[request])
         cell = cells[request]
-        members.append(Member(device, cell, 0, -cell.diff.bottom))
+        # a thin device whose source is its body takes the source straight to the shared tap
+        tied = not device.is_thick and device.source == device.body and not cell.bottom_pads
+        members.append(Member(device, cell, 0, -cell.diff.bottom, tied))
 
     island = Island(members, first.kind, first.body, first.is_thick)
     if island.thick:
@@ -143,8 +147,11 @@ def build(layout, items, cache=devices.CACHE):
 
 
 # pin columns of one device relative to its own origin
-def _columns(cell):
-    """Return the columns of the source, gate, drain and, where a finger is contacted below, the lower gate."""
+def _columns(cell, tied=False):
+    """Return the columns of the source, gate, drain and, where a finger is contacted below, the lower gate.
+
+    A source tied to the tap needs no column.
+    """
     if not cell.top_pads:
         raise IslandError(f"{cell.cell.name}: no gate contact above the diffusion")
     bar = _gate_bar(cell.top_pads)
@@ -156,6 +163,8 @@ def _columns(cell):
                "D": max(_mid(drains[-1]), x_gate + PITCH)}
     if cell.bottom_pads:
         columns["GB"] = columns["S"] - PITCH
+    if tied:
+        del columns["S"]
     return columns
 
 
@@ -169,7 +178,7 @@ def _line_up(island, start_column):
     last_edge = None
     for member in island.members:
         cell = member.cell
-        columns = sorted(_columns(cell).values())
+        columns = sorted(_columns(cell, member.tied).values())
         shift = last_column + PITCH - columns[0]
         if last_edge is not None:
             shift = max(shift, last_edge + DEVICE_GAP - cell.bbox.left)
@@ -184,15 +193,23 @@ def _connect(island):
     strap = draw.pad_size(2) - um(0.05)
     for member in island.members:
         device, cell = member.device, member.cell
-        columns = {key: x + member.shift for key, x in _columns(cell).items()}
+        columns = {key: x + member.shift for key, x in _columns(cell, member.tied).items()}
         strips = [member.moved(box) for box in cell.strips]
         diff = member.moved(cell.diff)
         y_source = diff.bottom + STRAP_INSET
         y_drain = diff.top - STRAP_INSET
+        half = draw.pad_size(2) // 2
+
+        # take a finger too narrow for two straps out below its diffusion, the drain lower than the source
+        if device.finger_w < MIN_FINGER:
+            y_source = diff.bottom - NARROW_DROP
+            y_drain = y_source if member.tied else y_source - NARROW_STEP
+            for box, y in ((strips[0], y_source), (strips[1], y_drain))[member.tied:]:
+                draw.box(tech.MET1, box.left, y - half, box.right, box.bottom + 1)
 
         # draw second-metal straps
         for boxes, y, key, net in ((strips[0::2], y_source, "S", device.source),
-                                   (strips[1::2], y_drain, "D", device.drain)):
+                                   (strips[1::2], y_drain, "D", device.drain))[member.tied:]:
             xs = [_mid(box) for box in boxes]
             for x in xs:
                 draw.via_stack(x, y, 1, 2)
@@ -201,7 +218,6 @@ def _connect(island):
             island.pins.append(Pin(net, columns[key], y, f"{device.name}.{key}"))
 
         # join the gate pads above the diffusion and lift the gate clear of the drain strap
-        half = draw.pad_size(2) // 2
         bar = member.moved(_gate_bar(cell.top_pads))
         draw.box(tech.MET1, bar.left, bar.bottom, bar.right, bar.top)
         y_gate = snap(bar.bottom + half)
@@ -267,6 +283,13 @@ def _strip_island(island):
         draw.box(tech.NWELL, min(b.left for b in wells), min(b.bottom for b in wells),
                  max(b.right for b in wells), max(b.top for b in wells))
     island.tap = tap
+
+    # run tied sources down to the tap
+    for member in island.members:
+        if member.tied:
+            for box in member.cell.strips[0::2]:
+                box = member.moved(box)
+                draw.box(tech.MET1, box.left, tap.top - 1, box.right, box.bottom + 1)
     y = snap(tap.center().y)
     draw.via_stack(0, y, 1, 3)
     island.pins.append(Pin(island.body, 0, y, f"tap {island.body}"))

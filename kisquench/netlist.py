@@ -205,8 +205,8 @@ def _element(line, subckt):
     return Instance(name, positional[:-1], model)
 
 
-def parse(text, name=None):
-    """Return the subcircuit called name (the first one if None)."""
+def parse_all(text):
+    """Return every subcircuit of a netlist text by name, in order."""
     found = {}
     current = None
     for line in _logical_lines(text):
@@ -242,6 +242,12 @@ def parse(text, name=None):
             if instance.subcircuit not in found:
                 raise NetlistError(f"{subckt.name}: {instance.name} is a {instance.subcircuit}, neither a subcircuit "
                                    f"of this netlist nor one of the project's devices ({KINDS})")
+    return found
+
+
+def parse(text, name=None):
+    """Return the subcircuit called name (the first one if None)."""
+    found = parse_all(text)
     if name is None:
         return next(iter(found.values()))
     if name not in found:
@@ -249,8 +255,39 @@ def parse(text, name=None):
     return found[name]
 
 
-def read(path, name=None):
-    """Return the subcircuit called name (the file's stem if None) from the netlist at path."""
+def flatten(found, name, depth=0):
+    """Return subcircuit name of found with every instance replaced by its devices and parts.
+
+    An instance's own devices and inner nets take its name and an underscore as a prefix.
+    """
+    if depth > 20:
+        raise NetlistError(f"{name}: subcircuits nest more than 20 deep")
+    top = found[name]
+    flat = Subcircuit(top.name, list(top.ports), list(top.devices), list(top.parts))
+    for instance in top.instances:
+        inner = flatten(found, instance.subcircuit, depth + 1)
+        if len(instance.nets) != len(inner.ports):
+            raise NetlistError(f"{name}: {instance.name} has {len(instance.nets)} nets, "
+                               f"{instance.subcircuit} has {len(inner.ports)} ports")
+        mapping = dict(zip(inner.ports, instance.nets))
+
+        def net(inner_net):
+            return mapping.get(inner_net, f"{instance.name}_{inner_net}")
+        for device in inner.devices:
+            flat.devices.append(Device(f"{instance.name}_{device.name}", device.model, net(device.drain),
+                                       net(device.gate), net(device.source), net(device.body),
+                                       device.w, device.l, device.nf))
+        for part in inner.parts:
+            flat.parts.append(Part(f"{instance.name}_{part.name}", part.model, [net(n) for n in part.nets],
+                                   part.w, part.l))
+    return flat
+
+
+def read(path, name=None, flat=False):
+    """Return the subcircuit called name (the file's stem if None) from the netlist at path.
+
+    With flat the subcircuit's instances are expanded into their devices.
+    """
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"netlist {path} not found")
@@ -261,6 +298,12 @@ def read(path, name=None):
     if not text.strip():
         raise NetlistError(f"netlist {path} is empty")
     try:
-        return parse(text, name or path.stem)
+        if not flat:
+            return parse(text, name or path.stem)
+        found = parse_all(text)
+        name = name or path.stem
+        if name not in found:
+            raise NetlistError(f"no subcircuit {name}")
+        return flatten(found, name)
     except NetlistError as error:
         raise NetlistError(f"{path}: {error}") from None

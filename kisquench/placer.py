@@ -88,6 +88,10 @@ class Floorplan:
         left_out = [d.name for d in subckt.devices if d.name not in named]
         if left_out:
             raise PlaceError(f"{subckt.name}: the floorplan leaves out {', '.join(left_out)}")
+        for device in subckt.devices:
+            if device.nf > 1 and device.finger_w < islands.MIN_FINGER:
+                raise PlaceError(f"{subckt.name}: {device.name} finger {device.finger_w} um is under "
+                                 f"{islands.MIN_FINGER} um, too short for two straps")
         if subckt.parts or subckt.instances:
             others = [item.name for item in subckt.parts + subckt.instances]
             raise PlaceError(f"{subckt.name}: the placer draws only MOS devices, not {', '.join(others)}")
@@ -114,14 +118,14 @@ class Floorplan:
         top = layout.create_cell(self.subckt.name)
         drawing = Drawing(layout, top)
         try:
-            built = [[islands.build(layout, items, self.cache) for items in row] for row in self.rows]
+            loaded = {}
+            built = [[islands.build(layout, items, self.cache, loaded) for items in row] for row in self.rows]
         except islands.IslandError as error:
             raise PlaceError(f"{self.subckt.name}: {error}") from None
 
         self._line_rows(built)
         routes = self._choose_channels(built)
-        spines = self._spines(routes)
-        assigned = self._assign(routes, spines)
+        spines, assigned = self._route(routes)
         self._stack(built, assigned)
         for row, y in zip(built, self.row_y):
             for island in row:
@@ -199,6 +203,23 @@ class Floorplan:
             spines[net] = best[1]
         return spines
 
+    # assign tracks, sending a net caught in a cycle of column constraints up to the channel over its upper row
+    def _route(self, routes):
+        for _ in range(len({route.net for route in routes}) + 1):
+            spines = self._spines(routes)
+            try:
+                return spines, self._assign(routes, spines)
+            except tracks.TrackError as error:
+                channel = error.channel
+                movable = sorted({r.net for r in routes if r.channel == channel and r.side == "above"
+                                  and r.net in error.nets})
+                if not movable:
+                    raise PlaceError(f"{self.subckt.name}: channel {channel}: {error}") from None
+                for route in routes:
+                    if route.net == movable[0] and route.channel == channel and route.side == "above":
+                        route.channel, route.side = route.row, "below"
+        raise PlaceError(f"{self.subckt.name}: column constraints still cycle after moving every net")
+
     # run the left-edge assignment in every channel
     def _assign(self, routes, spines):
         assigned = {}
@@ -210,7 +231,8 @@ class Floorplan:
             try:
                 assigned[channel] = tracks.assign(spans, column_constraints(here), gap=SPAN_GAP)
             except tracks.TrackError as error:
-                raise PlaceError(f"{self.subckt.name}: channel {channel}: {error}") from None
+                error.channel = channel
+                raise
         self.spans = {channel: channel_spans([r for r in routes if r.channel == channel] +
                                              [Route(n, x, 0, None, channel, "spine") for n, x in spines.items()
                                               if any(r.net == n and r.channel == channel for r in routes)])

@@ -2,7 +2,9 @@
 
 
 class TrackError(RuntimeError):
-    pass
+    def __init__(self, message, nets=()):
+        super().__init__(message)
+        self.nets = list(nets)
 
 
 def assign(spans, above=(), gap=0):
@@ -39,7 +41,7 @@ def assign(spans, above=(), gap=0):
                 end = right
         if not taken:
             raise TrackError(f"nets {', '.join(sorted(waiting))} must each lie above another: "
-                             f"the column constraints form a cycle")
+                             f"the column constraints form a cycle", waiting)
         for net in taken:
             tracks[net] = track
         waiting = [net for net in waiting if net not in tracks]

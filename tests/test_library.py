@@ -78,8 +78,9 @@ def test_device_cache(tmp_path, monkeypatch):
 
 def test_short_finger_refused():
     text = (CASES / "pair.spice").read_text().replace("W=4.5 nf=1", "W=1.2 nf=2")
+    subckt = netlist.parse(text, "pair")
     with pytest.raises(placer.PlaceError, match="too short"):
-        placer.DeviceRow(netlist.parse(text, "pair"))
+        placer.Floorplan(subckt, [[[d.name] for d in subckt.devices]])
 
 
 # layering of the package
@@ -124,11 +125,11 @@ def test_lowest_floor_imports_only_the_lowest_floor(imports):
         assert not above, f"{module} imports {sorted(above)} from above the lowest floor"
 
 
-def test_placer_imports_no_cell(imports):
-    print(f"library: kisquench.placer imports {sorted(imports['kisquench.placer'])}")
-    cells = [module for module in imports["kisquench.placer"]
-             if module.startswith(("kisquench.primitives", "kisquench.blocks"))]
-    assert not cells, f"the placer imports {cells}"
+@pytest.mark.parametrize("module", ["kisquench.placer", "kisquench.islands", "kisquench.tracks"])
+def test_placer_imports_no_cell(imports, module):
+    print(f"library: {module} imports {sorted(imports[module])}")
+    cells = [name for name in imports[module] if name.startswith(("kisquench.primitives", "kisquench.blocks"))]
+    assert not cells, f"{module} imports {cells}"
 
 
 @pytest.mark.parametrize("builder, cell", CELLS.items())

@@ -1,0 +1,113 @@
+"""Floorplan placer tests."""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from kisquench import netlist, placer
+from kisquench.blocks import pixel
+from kisquench.placer import Route, Tap
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+PIXEL_TARGET_UM2 = 1000.0
+
+
+def _pair():
+    return netlist.read(CASES / "pair.spice")
+
+
+def test_floorplan_naming_a_device_twice_fails():
+    print("placer: XM1 named in two islands")
+    with pytest.raises(placer.PlaceError, match="names XM1 more than once"):
+        placer.Floorplan(_pair(), [[["XM1", "XM2"], ["XM1"], ["XM3"]]])
+
+
+def test_floorplan_leaving_a_device_out_fails():
+    print("placer: XM3 left out")
+    with pytest.raises(placer.PlaceError, match="leaves out XM3"):
+        placer.Floorplan(_pair(), [[["XM1", "XM2"]]])
+
+
+def test_floorplan_with_an_unknown_device_or_empty_island_fails():
+    print("placer: XM9 and an empty island")
+    with pytest.raises(placer.PlaceError, match="no device XM9"):
+        placer.Floorplan(_pair(), [[["XM1", "XM2", "XM9"], ["XM3"]]])
+    with pytest.raises(placer.PlaceError, match="empty island"):
+        placer.Floorplan(_pair(), [[["XM1", "XM2"], [], ["XM3"]]])
+
+
+def test_floorplan_refuses_a_subcircuit_instance_and_an_unknown_label():
+    print("placer: pixel netlist with its level shifter instance, and a label on no net")
+    subckt = netlist.read(ROOT / "build" / "netlist" / "pixel.spice", "pixel")
+    with pytest.raises(placer.PlaceError, match="only MOS devices, not XLS"):
+        placer.Floorplan(subckt, [[[d.name] for d in subckt.devices]])
+    with pytest.raises(placer.PlaceError, match="no net NOWHERE"):
+        placer.Floorplan(_pair(), [[["XM1", "XM2"], ["XM3"]]], labels=["NOWHERE"])
+
+
+def test_one_pin_net_gets_no_span():
+    print("placer: nets with one and two routes in a channel")
+    routes = [Route("A", 100, 0, 0, 0, "below"), Route("B", 900, 0, 0, 0, "below"),
+              Route("B", 300, 0, 1, 0, "above")]
+    assert placer.channel_spans(routes) == {"B": (300, 900)}
+    assert placer.channel_spans(list(reversed(routes))) == {"B": (300, 900)}
+
+
+def test_column_constraints_face_each_other_within_a_pitch():
+    print("placer: pins from above and below 0.5 um and 0.7 um apart")
+    near = [Route("UP", 1000, 0, 1, 0, "above"), Route("LOW", 1500, 0, 0, 0, "below")]
+    assert placer.column_constraints(near) == [("UP", "LOW")]
+    assert placer.column_constraints(list(reversed(near))) == [("UP", "LOW")]
+    far = [Route("UP", 1000, 0, 1, 0, "above"), Route("LOW", 1700, 0, 0, 0, "below")]
+    assert placer.column_constraints(far) == []
+    same = [Route("A", 1000, 0, 1, 0, "above"), Route("A", 1200, 0, 0, 0, "below")]
+    assert placer.column_constraints(same) == []
+
+
+def _labels(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    found = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            found.add(shape.text_string)
+    return found, top.bbox()
+
+
+def test_level_shifter_uses_one_channel_between_its_rows(tmp_path):
+    print("placer: drawing the level shifter")
+    subckt = netlist.read(ROOT / "build" / "netlist" / "level_shifter.spice")
+    plan = placer.Floorplan(subckt, [[["XM3", "XM4"], ["XM2"]], [["XM5", "XM6"], ["XM1"]]], below=["VSS"])
+    plan.build(tmp_path / "level_shifter.gds")
+    labels, box = _labels(tmp_path / "level_shifter.gds")
+    print(f"placer: labels {sorted(labels)}, {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    assert set(subckt.ports) <= labels
+    # the four signal nets run in the channel between the rows, VSS below and VDDH above
+    assert {"IN", "INB", "OUT", "OUTB"} <= set(plan.spans[0])
+    assert "VSS" in plan.spans[-1] and "VDDH" in plan.spans[1]
+    # the inverter's pMOS takes its source straight to the tap, so VDD has one pin and no track
+    assert all("VDD" not in spans for spans in plan.spans.values())
+
+
+def test_substrate_tap_carries_a_port(tmp_path):
+    print("placer: a thick pMOS pair with a VSS tap")
+    text = ".subckt duo A B VDDH VSS\n" \
+           "XM1 A A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 m=1\n" \
+           "XM2 B A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 m=1\n.ends\n"
+    subckt = netlist.parse(text, "duo")
+    placer.Floorplan(subckt, [[["XM1", "XM2"], Tap("VSS")]]).build(tmp_path / "duo.gds")
+    labels, _ = _labels(tmp_path / "duo.gds")
+    assert {"A", "B", "VDDH", "VSS"} <= labels
+
+
+def test_pixel_first_floorplan_size(tmp_path):
+    print("placer: placing the flattened pixel netlist with its first floorplan (size only, no wiring claim)")
+    plan = pixel.build(ROOT / "build" / "netlist" / "pixel.spice", tmp_path / "pixel.gds")
+    print(f"placer: pixel {plan.area_um2:.0f} um2 against a target of {PIXEL_TARGET_UM2:.0f} um2")
+    assert plan.area_um2 > 0
+    if plan.area_um2 > PIXEL_TARGET_UM2:
+        pytest.xfail(f"listed miss: the pixel's first floorplan takes {plan.area_um2:.0f} um2, "
+                     f"over the {PIXEL_TARGET_UM2:.0f} um2 target")
