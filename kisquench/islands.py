@@ -245,15 +245,15 @@ def _ring_island(island):
     first = island.members[0]
     first_column = first.shift + min(_columns(first.cell).values())
 
-    # widen the ring on the left so that the body pin on its left side keeps a pitch from the first column
-    boxes = [m.moved(m.cell.bbox) for m in island.members]
-    inner = db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
-                   max(b.right for b in boxes), max(b.top for b in boxes)).enlarged(RING_CLEARANCE, RING_CLEARANCE)
-    inner.left = min(inner.left, snap(first_column - PITCH - width // 2 + width))
+    # ring the devices with their straps and pins, widened on the left so that the body pin
+    # on the ring's left side keeps a pitch from the first column
+    _connect(island)
+    boxes = [m.moved(m.cell.bbox) for m in island.members] + [island.sketch.extent()]
+    inner = _union(boxes).enlarged(RING_CLEARANCE, RING_CLEARANCE)
     _cover(island)
+    inner.left = min(inner.left, snap(first_column - PITCH - width // 2 + width))
     ring = guard_ring.draw(island.sketch, inner, kind, thick=True)
     island.ring = ring
-    _connect(island)
 
     # lift the body from the ring's lower left corner
     x = snap(ring.outer.left + width // 2)
@@ -333,6 +333,11 @@ def _cover(island):
             continue
         island.sketch.box(pair, min(b.left for b in boxes), min(b.bottom for b in boxes),
                           max(b.right for b in boxes), max(b.top for b in boxes))
+
+
+def _union(boxes):
+    return db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
+                  max(b.right for b in boxes), max(b.top for b in boxes))
 
 
 def _mid(box):

@@ -15,7 +15,7 @@ SAME_GAP = um(0.5)
 TAP_GAP = um(0.8)
 TRACK_PITCH = um(0.65)
 TRACK_WIDTH = um(0.2)
-CLEARANCE = um(0.35)
+CLEARANCE = um(0.5)
 SPAN_GAP = um(0.51)
 SPINE_STEP = um(0.05)
 LABEL_SIZE = um(0.2)
@@ -186,14 +186,19 @@ class Floorplan:
         spines = {}
         for net in needed:
             channels = channels_of[net]
-            blocked = [r.x for r in routes if r.channel in channels and r.net != net] + list(spines.values())
+            # in each channel a spine may sit exactly on a column of its own net, whose via it then shares,
+            # but near no other column
+            blocked = {channel: [r.x for r in routes if r.channel == channel] for channel in channels}
+            own = {channel: {r.x for r in routes if r.channel == channel and r.net == net} for channel in channels}
             spans = []
             for channel in channels:
                 xs = [r.x for r in routes if r.net == net and r.channel == channel]
                 spans.append((min(xs), max(xs)))
             best = None
             for x in range(0, snap(width) + 1, SPINE_STEP):
-                if any(abs(x - other) < PITCH for other in blocked):
+                if any(abs(x - other) < PITCH for other in spines.values()):
+                    continue
+                if any(x not in own[c] and any(abs(x - other) < PITCH for other in blocked[c]) for c in channels):
                     continue
                 cost = sum(max(0, left - x) + max(0, x - right) for left, right in spans)
                 if best is None or cost < best[0]:
