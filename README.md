@@ -27,7 +27,7 @@ You need these tools on your PATH, and the sky130A kit under `$PDK_ROOT`.
 | `make check-rings` | runs the guard-ring closure check, `python -m kisquench.rings GDS CELL`, on every cell with thick devices |
 | `make sizing` | runs `python -m kisquench.sizing` and rewrites `doc/sizing.rst` |
 
-Netlists go to `build/netlist/` and layouts to `build/gds/`. Neither is committed.
+Netlists go to `build/netlist/` and layouts to `build/gds/`. Neither is committed. Each cell's generator gives its floorplan, the rows of device islands that the placer draws and wires; `doc/layout.rst` explains how to write one.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is signed off. `SIGNOFF OPEN` means that every failing item is on a row of `signoff/pending`, which lists what is not met or not built yet, each with its reason. CI (`.ci/run`) runs `make test` and prints that list at the end.
 
@@ -35,11 +35,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is s
 
 | cell | contents | supplies |
 |---|---|---|
-| `cascode_mirror` | one reference and one cascoded output, four pfet_g5v0d10v5 of 20/1 um, each in the closed n+ ring that Magic's generator draws round it | VDDH, VSS |
-| `current_switch` | one differential pair of pfet_01v8 switches, 10/0.15 um each | VDD |
-| `ring_island` | one nfet_g5v0d10v5 in a p+ ring and one pfet_g5v0d10v5 in an n+ ring | VDDH, VSS |
+| `cascode_mirror` | one reference and one cascoded output, four pfet_g5v0d10v5 of 20/1 um side by side in one n+ ring, and a p+ tap for VSS | VDDH, VSS |
+| `current_switch` | one differential pair of pfet_01v8 switches, 10/0.15 um each, on one n-well and n-tap | VDD |
+| `ring_island` | one nfet_g5v0d10v5 in a p+ ring beside one pfet_g5v0d10v5 in an n+ ring | VDDH, VSS |
 | `tiler_demo` | four pfet_01v8 units of 2/0.5 um between two dummies tied to VDD, placed by the tiler | VDD, VSS |
-| `level_shifter` | 1.8 V to 3.3 V shifter: a thin inverter on VDD for the complement, 8/0.5 um thick pull-downs in a p+ ring, cross-coupled 1/0.5 um thick pull-ups in an n+ ring | VDD, VDDH, VSS |
+| `level_shifter` | 1.8 V to 3.3 V shifter in two rows: 8/0.5 um thick pull-downs in one p+ ring beside the inverter's nMOS, and above them the cross-coupled 1/0.5 um thick pull-ups in one n+ ring beside the inverter's pMOS | VDD, VDDH, VSS |
 | `pixel` | actively quenched SPAD front end, schematic only so far: quench switch MG, reset switch MR, keeper, ratioed sense, hold and reset monostables, MR/MG interlock, power-on reset, `level_shifter` and the PULSE buffer | VDD, VDDH, VSS |
 
 ## Benches
