@@ -182,7 +182,8 @@ class Floorplan:
         for route in routes:
             channels_of.setdefault(route.net, set()).add(route.channel)
         needed = sorted(net for net, channels in channels_of.items() if len(channels) > 1)
-        width = max(route.x for route in routes) + PITCH
+        # search past the right edge too, where a spine is always free
+        width = max(route.x for route in routes) + PITCH * (len(needed) + 2)
         spines = {}
         for net in needed:
             channels = channels_of[net]

@@ -5,11 +5,13 @@ from ..placer import Floorplan
 from ..primitives import main
 
 # thick devices by island, bottom row first
+# The cathode's switches face each other across the first channel: MG in the lower ring, and MR,
+# the sense gate and the keeper's drain at the left of the upper ring, past the long XPD2 below.
 THICK_ROWS = [
-    [["XMG", "XSN", "XD1N", "XRN", "XD2N", "XPD3", "XTL", "XDRN", "XLS_XM3", "XLS_XM4"]],
-    [["XMR", "XSP", "XRP", "XPD1", "XDRP", "XLS_XM5", "XLS_XM6"], ["XD1P", "XD2P"]],
-    [["XPD2", "XHF1"], ["XKEEP"]],
-    [["XHF2", "XOPD"]],
+    [["XPD2"], ["XMG", "XSN", "XD1N", "XRN", "XD2N", "XPD3", "XTL", "XDRN", "XLS_XM3", "XLS_XM4"]],
+    [["XKEEP", "XMR", "XSP", "XRP", "XPD1", "XDRP", "XLS_XM5", "XLS_XM6"], ["XD1P", "XD2P"]],
+    [["XHF1", "XHF2"]],
+    [["XOPD"]],
 ]
 ROW_WIDTH = 40.0
 
