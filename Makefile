@@ -6,12 +6,12 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-CELLS := cascode_mirror current_switch ring_island tiler_demo level_shifter
-SCHEMATICS := $(CELLS) pixel
-THICK_CELLS := cascode_mirror ring_island level_shifter
+CELLS := cascode_mirror current_switch ring_island tiler_demo level_shifter pixel
+SCHEMATICS := $(CELLS)
+THICK_CELLS := cascode_mirror ring_island level_shifter pixel
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-LIBRARY := $(wildcard kisquench/*.py kisquench/primitives/*.py)
+LIBRARY := $(wildcard kisquench/*.py kisquench/primitives/__init__.py)
 
 .PHONY: all netlists layouts check-rings signoff test pytest sizing clean
 .DELETE_ON_ERROR:
@@ -52,6 +52,9 @@ build/gds/tiler_demo.gds: build/netlist/tiler_demo.spice kisquench/primitives/ti
 
 build/gds/level_shifter.gds: build/netlist/level_shifter.spice kisquench/primitives/level_shifter.py $(LIBRARY)
 	$(PYTHON) -m kisquench.primitives.level_shifter $< $@
+
+build/gds/pixel.gds: build/netlist/pixel.spice kisquench/blocks/pixel.py $(LIBRARY)
+	$(PYTHON) -m kisquench.blocks.pixel $< $@
 
 # run the closure check on every cell with thick devices, and fail if any fails
 check-rings: $(THICK_CELLS:%=build/gds/%.gds)

@@ -115,7 +115,12 @@ class Island:
 
 
 def build(layout, items, cache=devices.CACHE, loaded=None):
-    """Return the island of items, a list of devices or one Tap.
+    """Return the island of items, a list of devices or one Tap."""
+    return finish(load(layout, items, cache, loaded))
+
+
+def load(layout, items, cache=devices.CACHE, loaded=None):
+    """Return the island of items with its device cells read, but not yet placed or drawn.
 
     loaded maps each device request to its cell already read into layout, and is shared by the islands of one cell.
     """
@@ -138,12 +143,42 @@ def build(layout, items, cache=devices.CACHE, loaded=None):
         tied = not device.is_thick and device.source == device.body and not cell.bottom_pads
         members.append(Member(device, cell, 0, -cell.diff.bottom, tied))
 
-    island = Island(members, first.kind, first.body, first.is_thick)
+    return Island(members, first.kind, first.body, first.is_thick)
+
+
+def finish(island, anchors=None):
+    """Place and draw a loaded island; anchors, where given, fix each device's gate column."""
+    if island.kind == "tap":
+        return island
+    island.anchors = anchors
     if island.thick:
         _ring_island(island)
     else:
         _strip_island(island)
     return island
+
+
+def align(first, second):
+    """Return gate-column anchors that put the devices of two loaded islands pairwise one above the other."""
+    anchors = ([], [])
+    states = [[0, None], [0, None]]
+    for index in range(max(len(first.members), len(second.members))):
+        wanted = []
+        for island, state in zip((first, second), states):
+            if index < len(island.members):
+                member = island.members[index]
+                shift = _natural_shift(member, *state)
+                wanted.append(shift + _columns(member.cell, member.tied)["G"])
+        anchor = max(wanted)
+        for island, state, found in zip((first, second), states, anchors):
+            if index < len(island.members):
+                member = island.members[index]
+                columns = _columns(member.cell, member.tied)
+                shift = anchor - columns["G"]
+                state[0] = shift + max(columns.values())
+                state[1] = shift + member.cell.bbox.right
+                found.append(anchor)
+    return anchors
 
 
 # pin columns of one device relative to its own origin
@@ -176,15 +211,23 @@ def _gate_bar(pads):
 def _line_up(island, start_column):
     last_column = start_column
     last_edge = None
-    for member in island.members:
-        cell = member.cell
-        columns = sorted(_columns(cell, member.tied).values())
-        shift = last_column + PITCH - columns[0]
-        if last_edge is not None:
-            shift = max(shift, last_edge + DEVICE_GAP - cell.bbox.left)
+    anchors = getattr(island, "anchors", None)
+    for index, member in enumerate(island.members):
+        shift = _natural_shift(member, last_column, last_edge)
+        columns = _columns(member.cell, member.tied)
+        if anchors:
+            shift = max(shift, anchors[index] - columns["G"])
         member.shift = snap(shift)
-        last_column = member.shift + columns[-1]
-        last_edge = member.shift + cell.bbox.right
+        last_column = member.shift + max(columns.values())
+        last_edge = member.shift + member.cell.bbox.right
+
+
+def _natural_shift(member, last_column, last_edge):
+    columns = _columns(member.cell, member.tied).values()
+    shift = last_column + PITCH - min(columns)
+    if last_edge is not None:
+        shift = max(shift, last_edge + DEVICE_GAP - member.cell.bbox.left)
+    return snap(shift)
 
 
 def _connect(island):

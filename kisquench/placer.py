@@ -43,6 +43,7 @@ class Route:
     row: int
     channel: int
     side: str
+    name: str = ""
 
 
 def channel_spans(routes):
@@ -51,6 +52,46 @@ def channel_spans(routes):
     for route in routes:
         found.setdefault(route.net, []).append(route.x)
     return {net: (min(xs), max(xs)) for net, xs in found.items() if len(xs) >= 2}
+
+
+def channels_for(rows, below=False, aligned=()):
+    """Return {row: channel} for a net with pins in the sorted rows.
+
+    A net within one pair of aligned rows uses the channel between them. Any other net leaves
+    those inner channels alone: the lower row of a pair uses the channel below it and the upper
+    row the channel above it. A free row joins a channel that the net already uses next to it,
+    and otherwise neighbouring free rows share the channel between them, taken pairwise from the
+    bottom, and a row left alone uses the channel above it (or below it, for a one-row net routed below).
+    """
+    for low, high in aligned:
+        if set(rows) <= {low, high}:
+            return {row: low for row in rows}
+    if len(rows) == 1:
+        return {rows[0]: rows[0] - 1 if below else rows[0]}
+    chosen = {}
+    for low, high in aligned:
+        if low in rows:
+            chosen[low] = low - 1
+        if high in rows:
+            chosen[high] = high
+    free = [row for row in rows if row not in chosen]
+    used = set(chosen.values())
+    for row in free:
+        if row - 1 in used:
+            chosen[row] = row - 1
+        elif row in used:
+            chosen[row] = row
+    free = [row for row in free if row not in chosen]
+    index = 0
+    while index < len(free):
+        row = free[index]
+        if index + 1 < len(free) and free[index + 1] == row + 1:
+            chosen[row] = chosen[row + 1] = row
+            index += 2
+        else:
+            chosen[row] = row
+            index += 1
+    return chosen
 
 
 def column_constraints(routes):
@@ -72,11 +113,17 @@ class Floorplan:
     device names or a single Tap. Nets local to one row use the channel above
     it, or the one below if named in below. A net in two neighbouring rows
     uses the channel between them, and a net in more channels gets a
-    fourth-metal spine. labels names inner nets to label besides the ports.
+    fourth-metal spine. labels names inner nets to label besides the ports. aligned holds pairs
+    of rows whose first islands are placed device by device one above the other, such as the
+    nMOS and pMOS strips of a row of gates.
     """
 
-    def __init__(self, subckt, rows, below=(), labels=(), cache=devices.CACHE):
+    def __init__(self, subckt, rows, below=(), labels=(), aligned=(), cache=devices.CACHE):
         self.subckt = subckt
+        self.aligned = list(aligned)
+        for low, high in self.aligned:
+            if not (0 <= low < len(rows) and 0 <= high < len(rows)) or low == high:
+                raise PlaceError(f"{subckt.name}: cannot align rows {low} and {high} of {len(rows)}")
         self.below = set(below)
         self.labels = list(labels)
         self.cache = cache
@@ -119,7 +166,14 @@ class Floorplan:
         drawing = Drawing(layout, top)
         try:
             loaded = {}
-            built = [[islands.build(layout, items, self.cache, loaded) for items in row] for row in self.rows]
+            built = [[islands.load(layout, items, self.cache, loaded) for items in row] for row in self.rows]
+            anchors = {}
+            for low, high in self.aligned:
+                first, second = built[low][0], built[high][0]
+                anchors[id(first)], anchors[id(second)] = islands.align(first, second)
+            for row in built:
+                for island in row:
+                    islands.finish(island, anchors.get(id(island)))
         except islands.IslandError as error:
             raise PlaceError(f"{self.subckt.name}: {error}") from None
 
@@ -142,15 +196,18 @@ class Floorplan:
               f"{top.bbox().width() / 1000:.2f} x {top.bbox().height() / 1000:.2f} um, to {path}")
         return path
 
-    # place the islands of each row left to right
+    # place the islands of each row left to right, with aligned rows starting together
     def _line_rows(self, built):
-        for row in built:
+        start = {r: -row[0].box.left for r, row in enumerate(built)}
+        for low, high in self.aligned:
+            start[low] = start[high] = max(start[low], start[high])
+        for r, row in enumerate(built):
             right = None
             previous = None
             for island in row:
                 box = island.box
                 if previous is None:
-                    island.x = -box.left
+                    island.x = start[r]
                 else:
                     island.x = right + _gap(previous, island) - box.left
                 right = island.x + box.right
@@ -158,22 +215,18 @@ class Floorplan:
 
     # send each pin to a channel: channel c lies above row c, and channel -1 below row 0
     def _choose_channels(self, built):
-        pins = [(r, island.x + pin.x, pin.y, pin.net) for r, row in enumerate(built)
+        pins = [(r, island.x + pin.x, pin.y, pin.net, pin.name) for r, row in enumerate(built)
                 for island in row for pin in island.pins]
         rows_of = {}
-        for r, _, _, net in pins:
+        for r, _, _, net, _ in pins:
             rows_of.setdefault(net, set()).add(r)
+        channel_of = {net: channels_for(sorted(rows), net in self.below, self.aligned)
+                      for net, rows in rows_of.items()}
         routes = []
-        for r, x, y, net in pins:
-            used = sorted(rows_of[net])
-            if len(used) == 1:
-                channel = r - 1 if net in self.below else r
-            elif len(used) == 2 and used[1] == used[0] + 1:
-                channel = used[0]
-            else:
-                channel = r
+        for r, x, y, net, name in pins:
+            channel = channel_of[net][r]
             side = "below" if channel == r else "above"
-            routes.append(Route(net, x, y, r, channel, side))
+            routes.append(Route(net, x, y, r, channel, side, name))
         return routes
 
     # give every net that uses more than one channel a fourth-metal column
@@ -272,8 +325,9 @@ class Floorplan:
     def _track_y(self, channel, track):
         return self.track_top[channel] - track * TRACK_PITCH
 
-    # draw the risers, tracks and spines
+    # draw the risers, tracks and spines, and keep where each pin and its track meet
     def _draw_routes(self, drawing, routes, spines, assigned):
+        self.pins = {}
         for channel, tracks_here in assigned.items():
             for net, track in tracks_here.items():
                 left, right = self.spans[channel][net]
@@ -283,9 +337,11 @@ class Floorplan:
             track = assigned.get(route.channel, {}).get(route.net)
             y_pin = self.row_y[route.row] + route.y
             if track is None:
+                self.pins[route.name] = (route.x, y_pin, None)
                 _stub(drawing, route.x, y_pin, RISER_WIDTH)
                 continue
             y_track = self._track_y(route.channel, track)
+            self.pins[route.name] = (route.x, y_pin, y_track)
             drawing.wire(tech.MET3, route.x, y_pin, route.x, y_track, RISER_WIDTH)
 
             # join a pin that meets its own net's pin from the other side within a pitch on third metal, with one via

@@ -1,58 +1,54 @@
-"""Pixel floorplan."""
+"""Pixel layout."""
 
 from .. import netlist
 from ..placer import Floorplan
 from ..primitives import main
 
-# thick devices by island, bottom row first
-# The cathode's switches face each other across the first channel: MG in the lower ring, and MR,
-# the sense gate and the keeper's drain at the left of the upper ring, past the long XPD2 below.
+# gate groups by function, each a row of nMOS under a row of their pMOS, bottom first
+ENABLE_GATES = (["XPE3", "XPE4", "XPD5", "XI3", "XI6", "XI7", "XI4"], ["XPE2"], ["XPE1", "XPD4"])
+HOLD_GATES = (["XX1", "XR1", "XR2", "XR3", "XR4", "XL1", "XL2", "XL3", "XL4", "XC1", "XC2", "XC3", "XC4"],
+              ["XHE", "XHQ", "XHD", "XHCAP"], ["XHP"])
+QUENCH_GATES = (["XI1", "XI5", "XT1", "XT2", "XT3", "XS1", "XS2", "XH3", "XH4", "XH1", "XH2"], [], [])
+DRIVE_GATES = (["XA1", "XA2", "XG1", "XG2", "XG3", "XG4", "XQ1", "XQ2", "XQ3", "XQ4", "XM1", "XM2", "XM3",
+                "XT", "XY1", "XI2"], ["XHS", "XTCAP", "XLS_XM2"], ["XLS_XM1"])
+OUTPUT_GATES = (["XB1", "XB2", "XB3", "XK1", "XK2", "XK3", "XK4", "XP1", "XP2", "XP3", "XP4"], [], [])
+
+# The cathode's switches face each other across the channel over the MG ring. MG sits under the
+# keeper's drain and MR at the left of the upper ring.
 THICK_ROWS = [
-    [["XPD2"], ["XMG", "XSN", "XD1N", "XRN", "XD2N", "XPD3", "XTL", "XDRN", "XLS_XM3", "XLS_XM4"]],
+    [["XSN", "XD1N", "XRN", "XD2N", "XPD3", "XTL", "XDRN", "XLS_XM3", "XMG", "XLS_XM4"]],
     [["XKEEP", "XMR", "XSP", "XRP", "XPD1", "XDRP", "XLS_XM5", "XLS_XM6"], ["XD1P", "XD2P"]],
-    [["XHF1", "XHF2"]],
-    [["XOPD"]],
+    [["XPD2", "XHF1"]],
+    [["XHF2", "XOPD"]],
 ]
-ROW_WIDTH = 40.0
 
 
-def thin_rows(subckt, placed, width=ROW_WIDTH):
-    """Return rows of thin nMOS strips under thin pMOS strips, each gate's pair in one column."""
-    rest = [d for d in subckt.devices if d.name not in placed and not d.is_thick]
-    nmos = [d for d in rest if not d.is_pmos]
-    pmos = [d for d in rest if d.is_pmos]
-
-    # pair nMOS and pMOS of one gate by the stem of their names
-    pairs = []
-    for n in nmos:
-        stem = n.name[:-1] if n.name.endswith("N") else None
-        p = next((p for p in pmos if stem and p.name == stem + "P"), None)
-        if p is not None:
-            pmos.remove(p)
-        pairs.append((n, p))
-    pairs += [(None, p) for p in pmos]
-
-    # fill rows to about width, counting 1.4 um a device
-    rows = []
-    chunk = max(1, int(width / 1.4))
-    for start in range(0, len(pairs), chunk):
-        group = pairs[start:start + chunk]
-        lower = [n.name for n, _ in group if n]
-        upper = [p.name for _, p in group if p]
-        rows += [[lower]] if lower else []
-        rows += [[upper]] if upper else []
-    return rows
+def gate_rows(subckt, group):
+    """Return an nMOS strip row under a pMOS strip row of a group's gates, in the same order."""
+    stems, extra_n, extra_p = group
+    names = {d.name for d in subckt.devices}
+    lower = [f"{stem}N" for stem in stems if f"{stem}N" in names] + list(extra_n)
+    upper = [f"{stem}P" for stem in stems if f"{stem}P" in names] + list(extra_p)
+    return [[lower], [upper]]
 
 
 def floorplan(subckt):
-    placed = {name for row in THICK_ROWS for island in row for name in island}
-    return THICK_ROWS + thin_rows(subckt, placed)
+    """Return the pixel's rows, bottom first, and the pairs of rows to align."""
+    rows, aligned = [], []
+    for group in (ENABLE_GATES, HOLD_GATES, QUENCH_GATES, DRIVE_GATES, None, OUTPUT_GATES):
+        if group is None:
+            rows += THICK_ROWS
+            continue
+        aligned.append((len(rows), len(rows) + 1))
+        rows += gate_rows(subckt, group)
+    return rows, aligned
 
 
 def build(schematic, gds):
-    """Place the flattened pixel of schematic into gds."""
+    """Lay out the flattened pixel of schematic into gds."""
     subckt = netlist.read(schematic, "pixel", flat=True)
-    plan = Floorplan(subckt, floorplan(subckt), labels=["MG_GATE", "MR_GATE"])
+    rows, aligned = floorplan(subckt)
+    plan = Floorplan(subckt, rows, labels=["MG_GATE", "MR_GATE"], aligned=aligned)
     plan.build(gds)
     print(f"pixel: {plan.area_um2:.1f} um2")
     return plan
