@@ -103,11 +103,49 @@ def test_substrate_tap_carries_a_port(tmp_path):
     assert {"A", "B", "VDDH", "VSS"} <= labels
 
 
-def test_pixel_first_floorplan_size(tmp_path):
-    print("placer: placing the flattened pixel netlist with its first floorplan (size only, no wiring claim)")
+def test_pixel_floorplan_size(tmp_path):
+    print("placer: placing the flattened pixel netlist with its floorplan")
     plan = pixel.build(ROOT / "build" / "netlist" / "pixel.spice", tmp_path / "pixel.gds")
     print(f"placer: pixel {plan.area_um2:.0f} um2 against a target of {PIXEL_TARGET_UM2:.0f} um2")
     assert plan.area_um2 > 0
     if plan.area_um2 > PIXEL_TARGET_UM2:
-        pytest.xfail(f"listed miss: the pixel's first floorplan takes {plan.area_um2:.0f} um2, "
+        pytest.xfail(f"listed miss: the pixel's floorplan takes {plan.area_um2:.0f} um2, "
                      f"over the {PIXEL_TARGET_UM2:.0f} um2 target")
+
+
+def test_channels_for_rows_and_aligned_pairs():
+    print("placer: channel choice for one row, neighbours, far rows and aligned pairs")
+    assert placer.channels_for([3]) == {3: 3}
+    assert placer.channels_for([3], below=True) == {3: 2}
+    assert placer.channels_for([4, 5]) == {4: 4, 5: 4}
+    assert placer.channels_for([0, 1, 2, 3]) == {0: 0, 1: 0, 2: 2, 3: 2}
+    assert placer.channels_for([0, 2]) == {0: 0, 2: 2}
+    pairs = [(0, 1), (2, 3)]
+    assert placer.channels_for([0, 1], aligned=pairs) == {0: 0, 1: 0}
+    assert placer.channels_for([1], aligned=pairs) == {1: 0}
+    # a net leaving a pair keeps out of the channel inside it
+    assert placer.channels_for([1, 2], aligned=pairs) == {1: 1, 2: 1}
+    assert placer.channels_for([0, 3], aligned=pairs) == {0: -1, 3: 3}
+    assert placer.channels_for([3, 4], aligned=pairs) == {3: 3, 4: 3}
+
+
+def test_aligned_rows_put_each_gate_over_its_pair(tmp_path):
+    print("placer: a NAND2 and an inverter, nMOS under pMOS")
+    text = ".subckt gates A B Y Z VDD VSS\n" \
+           "XN1 Y A N1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1\n" \
+           "XN2 N1 B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1\n" \
+           "XN3 Z Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1\n" \
+           "XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1\n" \
+           "XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1\n" \
+           "XP3 Z Y VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1\n.ends\n"
+    subckt = netlist.parse(text, "gates")
+    rows = [[["XN1", "XN2", "XN3"]], [["XP1", "XP2", "XP3"]]]
+    plan = placer.Floorplan(subckt, rows, aligned=[(0, 1)])
+    plan.build(tmp_path / "gates.gds")
+    for lower, upper in (("XN1", "XP1"), ("XN2", "XP2"), ("XN3", "XP3")):
+        print(f"placer: {lower}.G at {plan.pins[lower + '.G'][0]}, {upper}.G at {plan.pins[upper + '.G'][0]}")
+        assert plan.pins[lower + ".G"][0] == plan.pins[upper + ".G"][0]
+    # the gates' own nets stay in the channel between the two rows
+    assert {"Y", "N1"} <= set(plan.spans[0])
+    with pytest.raises(placer.PlaceError, match="cannot align rows 0 and 2"):
+        placer.Floorplan(subckt, rows, aligned=[(0, 2)])

@@ -13,13 +13,16 @@ DRIVE_GATES = (["XA1", "XA2", "XG1", "XG2", "XG3", "XG4", "XQ1", "XQ2", "XQ3", "
                 "XT", "XY1", "XI2"], ["XHS", "XTCAP", "XLS_XM2"], ["XLS_XM1"])
 OUTPUT_GATES = (["XB1", "XB2", "XB3", "XK1", "XK2", "XK3", "XK4", "XP1", "XP2", "XP3", "XP4"], [], [])
 
-# The cathode's switches face each other across the channel over the MG ring. MG sits under the
-# keeper's drain and MR at the left of the upper ring.
+# The cathode's switches face each other across the channel over the MG ring: MG, the sense sink
+# and the down shift at the right of the lower ring, under the keeper's drain, MR and the sense
+# gate at the left of the upper ring. The shifter's output pull-down shares the lower ring, and
+# the long devices take rows of their own.
 THICK_ROWS = [
-    [["XSN", "XD1N", "XRN", "XD2N", "XPD3", "XTL", "XDRN", "XLS_XM3", "XMG", "XLS_XM4"]],
-    [["XKEEP", "XMR", "XSP", "XRP", "XPD1", "XDRP", "XLS_XM5", "XLS_XM6"], ["XD1P", "XD2P"]],
-    [["XPD2", "XHF1"]],
-    [["XHF2", "XOPD"]],
+    [["XOPD", "XLS_XM3", "XLS_XM4", "XDRN", "XRN", "XD2N", "XPD3", "XTL", "XMG", "XSN", "XD1N"]],
+    [["XKEEP", "XMR", "XSP", "XRP", "XDRP", "XLS_XM5", "XLS_XM6", "XPD1"], ["XD1P", "XD2P"]],
+    [["XPD2", "XPD2B"]],
+    [["XHF1", "XHF2"]],
+    [["XOPU"]],
 ]
 
 
