@@ -50,10 +50,16 @@ A net takes a channel by the rows its pins are in.
      - channel
    * - one row
      - the channel above it, or below it if you name the net in ``below``
-   * - two neighbouring rows
+   * - one pair of aligned rows
+     - the channel between the two rows of the pair
+   * - several rows, some of them aligned
+     - the channel below the lower row of a pair and the channel above its upper row, so the channel inside a pair carries only that pair's own nets
+   * - two neighbouring rows, neither aligned
      - the channel between them
    * - rows further apart
-     - the channel above each row, joined by a vertical fourth-metal spine
+     - neighbouring rows pairwise share the channel between them, a row next to a channel the net already uses joins it, and the channels are joined by a vertical fourth-metal spine
+
+Aligned rows are given as pairs of row indices in ``aligned``. The first islands of the two rows are placed device by device, so that the gate columns of the nth device of each island line up. This is how you draw a row of logic gates: the nMOS strip in one row and the pMOS strip of the same gates in the row above, in the same order.
 
 A net gets a track only from its leftmost to its rightmost pin, and nets whose spans are at least 0.51 um apart share a track (left-edge assignment in ``kisquench/tracks.py``). Where a pin from above and a pin from below of different nets fall within a pitch of each other, the upper net's track is placed above the lower's. If those constraints form a cycle, the placer moves one net of the cycle to the channel above its upper row and gives it a spine. A net with a single pin gets no track.
 
@@ -62,4 +68,4 @@ Every port is labelled as a pin on its spine, its track or its single pin's pad,
 Areas
 -----
 
-``signoff run`` prints each cell's area as ``area_um2``. The pixel's first floorplan, ``python -m kisquench.blocks.pixel NETLIST GDS``, places the flattened pixel netlist as a size check only, and ``tests/test_placer.py`` prints its area against the 1000 um2 target.
+``signoff run`` prints each cell's area as ``area_um2``. The pixel (``python -m kisquench.blocks.pixel NETLIST GDS``) is placed from its flattened netlist, and ``tests/test_placer.py`` also prints its area against the 1000 um2 stretch target.
