@@ -249,3 +249,32 @@ def test_tiler_draws_at_the_limit(model, length, tiler_text, tmp_path):
     assert result.returncode == 0, result.stderr
     assert "tiler: 4 units and 2 dummies" in result.stdout
     assert (tmp_path / "out.gds").is_file()
+
+
+def test_flatten_prefixes_inner_devices_and_nets(tmp_path):
+    print("netlist: flattening a buffer built from an inverter subcircuit")
+    text = (".subckt inv A Y VDD VSS\n"
+            "XN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1\n"
+            "XP Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1\n.ends\n"
+            ".subckt buf IN OUT VDD VSS\n"
+            "XI1 IN MID VDD VSS inv\nXI2 MID OUT VDD VSS inv\n.ends\n")
+    path = tmp_path / "buf.spice"
+    path.write_text(text)
+    flat = netlist.read(path, "buf", flat=True)
+    assert [d.name for d in flat.devices] == ["XI1_XN", "XI1_XP", "XI2_XN", "XI2_XP"]
+    first, last = flat.devices[0], flat.devices[3]
+    assert (first.drain, first.gate, first.source) == ("MID", "IN", "VSS")
+    assert (last.drain, last.gate, last.source, last.body) == ("OUT", "MID", "VDD", "VDD")
+    assert not flat.instances
+
+    # an inner net that is no port takes the instance's name as a prefix
+    stacked = text.replace("XN Y A VSS VSS", "XN Y A S VSS").replace(
+        ".ends\n.subckt buf", "XS S A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1\n.ends\n.subckt buf")
+    path.write_text(stacked)
+    flat = netlist.read(path, "buf", flat=True)
+    assert flat.devices[0].source == "XI1_S"
+
+    # an instance with the wrong number of nets fails
+    path.write_text(text.replace("XI2 MID OUT VDD VSS inv", "XI2 MID OUT VDD inv"))
+    with pytest.raises(netlist.NetlistError, match="XI2 has 3 nets, inv has 4 ports"):
+        netlist.read(path, "buf", flat=True)

@@ -38,12 +38,15 @@ def gate_rows(subckt, group):
 def floorplan(subckt):
     """Return the pixel's rows, bottom first, and the pairs of rows to align."""
     rows, aligned = [], []
-    for group in (ENABLE_GATES, HOLD_GATES, QUENCH_GATES, DRIVE_GATES, None, OUTPUT_GATES):
-        if group is None:
-            rows += THICK_ROWS
-            continue
+
+    def add_gates(group):
         aligned.append((len(rows), len(rows) + 1))
-        rows += gate_rows(subckt, group)
+        rows.extend(gate_rows(subckt, group))
+
+    for group in (ENABLE_GATES, HOLD_GATES, QUENCH_GATES, DRIVE_GATES):
+        add_gates(group)
+    rows.extend(THICK_ROWS)
+    add_gates(OUTPUT_GATES)
     return rows, aligned
 
 
