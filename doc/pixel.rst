@@ -95,6 +95,10 @@ Devices
      - pfet_g5v0d10v5, nfet_g5v0d10v5
      - 0.42/0.5, 0.42/20 twice in series, 0.42/0.5
      - VDDH detector of the power-on reset
+   * - I1P, T1N, T2N, T3N, S1P, S2P, H3N, H4N
+     - pfet_01v8, nfet_01v8
+     - 2/0.15, and 1/0.15 for H3N and H4N
+     - trigger and set gates of the quench path
    * - H1P, H2P, H1N, H2N
      - pfet_01v8, nfet_01v8
      - 6/0.15, 1/0.15
@@ -152,7 +156,7 @@ The keeper's drain, MR and the sense gate sit at the left of the VDDH ring, righ
 Sign-off on the layout
 ----------------------
 
-The figures below come from ``signoff run signoff/kisquench.toml`` on commit f4ea636, on the netlist that Magic extracts from the layout, at the seven sign-off corners and at vbrk 0.5 V and 1.5 V where the row asks for both. The schematic column is the ``.ci/run`` on commit aee0b83, before the devices of the quench and reset paths were resized for the layout's wiring.
+The figures below come from ``signoff run signoff/kisquench.toml`` on commit 79ac1ca, on the netlist that Magic extracts from the layout, at the seven sign-off corners and at vbrk 0.5 V and 1.5 V where the row asks for both. The schematic column is the ``.ci/run`` on commit aee0b83, before the devices of the quench and reset paths were resized for the layout's wiring.
 
 .. list-table::
    :header-rows: 1
@@ -164,18 +168,18 @@ The figures below come from ``signoff run signoff/kisquench.toml`` on commit f4e
      - schematic, aee0b83
    * - quench_delay
      - at most 2 ns
-     - 1.995 ns
+     - 1.727 ns
      - ss_cold, vbrk 1.5 V
      - 0.873 ns
    * - deadtime_min
      - at most 10 ns
-     - 9.33 ns
+     - 9.06 ns
      - ss_hot, vbrk 1.5 V
      - 4.93 ns
    * - deadtime_max
      - at least 50 ns
-     - 133.7 ns (375.4 ns at most)
-     - ff_cold, vbrk 1.5 V
+     - 132.6 ns (371.2 ns at most)
+     - ff_cold, vbrk 0.5 V
      - 91.7 ns
    * - single_pulse
      - exactly 1 edge
@@ -184,7 +188,7 @@ The figures below come from ``signoff run signoff/kisquench.toml`` on commit f4e
      - 1 edge
    * - recovery
      - at most 20 ns
-     - 25.16 ns, missed
+     - 25.18 ns, missed
      - ss_hot, vbrk 0.5 V
      - 16.1 ns
    * - idle_droop
@@ -204,12 +208,12 @@ The figures below come from ``signoff run signoff/kisquench.toml`` on commit f4e
      - 0
    * - enable_rearm
      - at most 20 ns
-     - 6.47 ns
+     - 6.52 ns
      - ss_hot
      - 3.02 ns
    * - count_loss
      - at most 5 %
-     - 14.48 %, missed
+     - 15.54 %, missed
      - ss_hot
      - not run
    * - vdd_first_current
@@ -229,16 +233,16 @@ The figures below come from ``signoff run signoff/kisquench.toml`` on commit f4e
      - 36.5 mV
    * - count_model (stretch)
      - at most 10 %
-     - 12.73 %, missed
+     - 12.87 %, missed
      - ss_hot
      - not run
    * - pixel_area (stretch)
      - at most 1000 um2
-     - 6763 um2, missed
+     - 6812 um2, missed
      - drawn
      - not drawn
 
-The crossed rows hold at their corners: ``quench_delay`` 1.50 ns (ss_cold, VDDH 3.6 V) and 1.12 ns (ff_cold, VDDH 3.0 V), ``deadtime_min`` 8.67 ns and 5.93 ns, ``switch_overlap`` 0 ns and 0 ns, ``enable_rearm`` 6.05 ns and 4.10 ns.
+The crossed rows hold at their corners: ``quench_delay`` 1.23 ns (ss_cold, VDDH 3.6 V) and 0.99 ns (ff_cold, VDDH 3.0 V), ``deadtime_min`` 8.40 ns and 5.80 ns, ``switch_overlap`` 0 ns and 0 ns, ``enable_rearm`` 6.10 ns and 4.13 ns.
 
 Recovery and count loss are missed at the ss corners. An arrival inside the reset phase waits for the reset timeout, which must outlast the slowest normal reset, and for MR's gate to be read back as off through a deliberately weak sink. Halving the timeout gave 4 PULSE edges for one arrival at ss_cold, and a sink of 1/0.5 um gave 0.82 ns of switch overlap at ff_hot, so neither was kept. Count loss follows, because arrivals after tau but inside the reset phase still fire the diode.
 
@@ -252,6 +256,5 @@ Open points
 -----------
 
 - ``recovery`` and ``count_loss`` miss at the ss corners, as above, and stay in ``signoff/pending``.
-- ``quench_delay`` holds with 5 ps to spare at ss_cold.
-- The pixel takes 6763 um2 against the 1000 um2 stretch row. Its channels, not its devices, take most of the area.
-- The sense trips at 1.784 V at ss_cold on the schematic, only 0.069 V above vbrk + I_MR R_D (``doc/sizing.rst``). The 3 sigma mismatch case of the sense pair belongs to the crossing study, which is not run yet.
+- The pixel takes 6812 um2 against the 1000 um2 stretch row. Its channels, not its devices, take most of the area.
+- The sense trips at 1.785 V at ss_cold on the schematic, only 0.064 V above vbrk + I_MR R_D (``doc/sizing.rst``). The 3 sigma mismatch case of the sense pair belongs to the crossing study, which is not run yet.
