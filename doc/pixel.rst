@@ -47,7 +47,7 @@ If an arrival fires the diode while MR is on, MR keeps the avalanche latched nea
 
 MG's gate is driven only while MR's gate reads back as off, and MR is requested only while MG's gate reads low, so the two switches never conduct together. ENABLE low forces the hold latch set, clears the reset latch and holds the hold capacitor discharged. When ENABLE rises, the pixel runs exactly one reset phase at once, whatever VQ is, and a marker latch keeps PULSE low during that phase. The power-on reset gates ENABLE with two conditions: VDDH above abs(V_TP) + V_TN of two thick devices, and VDD up for a delay set by a long pMOS charging a MOS capacitor.
 
-With VDD at 0 V, two 0.42/20 um thick devices keep MR off from VDDH alone. A pull-up on VDDH, gated by VDD, holds the level shifter's OUTB at VDDH, so the shifter's cross-coupled pMOS on OUT turns off, and a pull-down gated by VDDH then holds OUT low. MR's driver pulls MR's gate to VDDH. The pull-down alone is not enough: the shifter latched with OUT at VDDH at tt and the hot corners, and MR then held the first avalanche latched with about 1 mA. With VDD up, the pull-up conducts only while the shifter pulls OUTB low in the reset phase, against 8/0.5 um.
+With VDD at 0 V, two 0.42/20 um thick devices keep MR off from VDDH alone. A pull-up on VDDH, gated by VDD, holds the level shifter's OUTB at VDDH, so the shifter's cross-coupled pMOS on OUT turns off, and a pull-down gated by VDDH then holds OUT low. MR's driver pulls MR's gate to VDDH. The pull-down alone is not enough: in schematic runs of the ``powerup`` bench before the pull-up was added, the shifter latched with OUT at VDDH at tt and the hot corners, and MR then held the first avalanche latched with about 1 mA. With VDD up, the pull-up conducts only while the shifter pulls OUTB low in the reset phase, against 8/0.5 um.
 
 Devices
 -------

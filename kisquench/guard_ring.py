@@ -51,18 +51,11 @@ def draw(drawing, inner, kind, thick=True):
     if kind not in ("p", "n"):
         raise ValueError(f"ring kind must be p or n, not {kind!r}")
     width = um(tech.TAP_WIDTH)
-    enclosure = um(tech.IMPLANT_ENCLOSURE)
     outer = inner.enlarged(width, width)
-    implant = tech.PSDM if kind == "p" else tech.NSDM
 
     # draw every side
     for side in sides(outer, width):
-        drawing.box(tech.TAP, side.left, side.bottom, side.right, side.top)
-        drawing.box(tech.LI, side.left, side.bottom, side.right, side.top)
-        drawing.box(tech.MET1, side.left, side.bottom, side.right, side.top)
-        grown = side.enlarged(enclosure, enclosure)
-        drawing.box(implant, grown.left, grown.bottom, grown.right, grown.top)
-        contacts(drawing, side)
+        strip(drawing, side, kind)
 
     # add the well and the thick-oxide marker
     well = outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE)
@@ -74,8 +67,20 @@ def draw(drawing, inner, kind, thick=True):
     return Ring(kind, outer, inner, reach(inner, thick))
 
 
+def strip(drawing, box, kind):
+    """Draw a contacted tap strip over box: p+ for kind "p", n+ for kind "n"."""
+    enclosure = um(tech.IMPLANT_ENCLOSURE)
+    implant = tech.PSDM if kind == "p" else tech.NSDM
+    drawing.box(tech.TAP, box.left, box.bottom, box.right, box.top)
+    drawing.box(tech.LI, box.left, box.bottom, box.right, box.top)
+    drawing.box(tech.MET1, box.left, box.bottom, box.right, box.top)
+    grown = box.enlarged(enclosure, enclosure)
+    drawing.box(implant, grown.left, grown.bottom, grown.right, grown.top)
+    _contacts(drawing, box)
+
+
 # centre a row of contacts along one side
-def contacts(drawing, side):
+def _contacts(drawing, side):
     contact, pitch = um(tech.CONTACT), um(tech.CONTACT_PITCH)
     horizontal = side.width() >= side.height()
     length = side.width() if horizontal else side.height()

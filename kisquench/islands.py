@@ -1,11 +1,11 @@
 """Device islands: bare devices side by side in one ring or on one tap."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
 from . import devices, guard_ring, tech
-from .route import Drawing, snap, um
+from .route import Drawing, snap, um, union
 
 PITCH = um(0.7)
 DEVICE_GAP = um(0.2)
@@ -63,16 +63,11 @@ class Sketch(Drawing):
         return box
 
     def extent(self):
-        boxes = [box for _, box in self.boxes]
-        return db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
-                      max(b.right for b in boxes), max(b.top for b in boxes))
+        return union(box for _, box in self.boxes)
 
     def extent_on(self, pairs):
         boxes = [box for pair, box in self.boxes if pair in pairs]
-        if not boxes:
-            return None
-        return db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
-                      max(b.right for b in boxes), max(b.top for b in boxes))
+        return union(boxes) if boxes else None
 
 
 class Island:
@@ -88,6 +83,7 @@ class Island:
         self.thick = thick
         self.sketch = Sketch()
         self.pins = []
+        self.anchors = None
 
     @property
     def label(self):
@@ -96,9 +92,7 @@ class Island:
     @property
     def box(self):
         """Return the extent of everything the island draws."""
-        boxes = [self.sketch.extent()] + [member.moved(member.cell.bbox) for member in self.members]
-        return db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
-                      max(b.right for b in boxes), max(b.top for b in boxes))
+        return union([self.sketch.extent()] + [member.moved(member.cell.bbox) for member in self.members])
 
     @property
     def routed(self):
@@ -112,11 +106,6 @@ class Island:
                                                  db.Trans(member.shift + dx, member.lift + dy)))
         for pair, box in self.sketch.boxes:
             drawing.box(pair, box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
-
-
-def build(layout, items, cache=devices.CACHE, loaded=None):
-    """Return the island of items, a list of devices or one Tap."""
-    return finish(load(layout, items, cache, loaded))
 
 
 def load(layout, items, cache=devices.CACHE, loaded=None):
@@ -211,7 +200,7 @@ def _gate_bar(pads):
 def _line_up(island, start_column):
     last_column = start_column
     last_edge = None
-    anchors = getattr(island, "anchors", None)
+    anchors = island.anchors
     for index, member in enumerate(island.members):
         shift = _natural_shift(member, last_column, last_edge)
         columns = _columns(member.cell, member.tied)
@@ -292,7 +281,7 @@ def _ring_island(island):
     # on the ring's left side keeps a pitch from the first column
     _connect(island)
     boxes = [m.moved(m.cell.bbox) for m in island.members] + [island.sketch.extent()]
-    inner = _union(boxes).enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    inner = union(boxes).enlarged(RING_CLEARANCE, RING_CLEARANCE)
     _cover(island)
     inner.left = min(inner.left, snap(first_column - PITCH - width // 2 + width))
     ring = guard_ring.draw(island.sketch, inner, kind, thick=True)
@@ -320,11 +309,10 @@ def _strip_island(island):
     metal = draw.extent_on({tech.MET1})
     top = min([b.bottom for b in cells] + [metal.bottom]) - TAP_GAP
     tap = db.Box(snap(left), top - width, snap(right), top)
-    _tap(draw, tap, "n" if pmos else "p")
+    guard_ring.strip(draw, tap, "n" if pmos else "p")
     if pmos:
-        wells = cells + [tap.enlarged(WELL_TAP_ENCLOSURE, WELL_TAP_ENCLOSURE)]
-        draw.box(tech.NWELL, min(b.left for b in wells), min(b.bottom for b in wells),
-                 max(b.right for b in wells), max(b.top for b in wells))
+        well = union(cells + [tap.enlarged(WELL_TAP_ENCLOSURE, WELL_TAP_ENCLOSURE)])
+        draw.box(tech.NWELL, well.left, well.bottom, well.right, well.top)
     island.tap = tap
 
     # run tied sources down to the tap
@@ -342,24 +330,12 @@ def _tap_island(net):
     island = Island([], "tap", net, False)
     width = um(tech.TAP_WIDTH)
     tap = db.Box(0, 0, TAP_LENGTH, width)
-    _tap(island.sketch, tap, "p")
+    guard_ring.strip(island.sketch, tap, "p")
     island.tap = tap
     x, y = snap(TAP_LENGTH // 2), snap(width // 2)
     island.sketch.via_stack(x, y, 1, 3)
     island.pins.append(Pin(net, x, y, f"tap {net}"))
     return island
-
-
-# draw a contacted tap strip with its implant
-def _tap(draw, box, kind):
-    enclosure = um(tech.IMPLANT_ENCLOSURE)
-    implant = tech.PSDM if kind == "p" else tech.NSDM
-    draw.box(tech.TAP, box.left, box.bottom, box.right, box.top)
-    draw.box(tech.LI, box.left, box.bottom, box.right, box.top)
-    draw.box(tech.MET1, box.left, box.bottom, box.right, box.top)
-    grown = box.enlarged(enclosure, enclosure)
-    draw.box(implant, grown.left, grown.bottom, grown.right, grown.top)
-    guard_ring.contacts(draw, box)
 
 
 # cover the gaps between neighbours with their implant, well and thick-oxide layers
@@ -374,13 +350,8 @@ def _cover(island):
         boxes = [m.moved(b) for m, b in zip(island.members, boxes) if not b.empty()]
         if len(boxes) < 2:
             continue
-        island.sketch.box(pair, min(b.left for b in boxes), min(b.bottom for b in boxes),
-                          max(b.right for b in boxes), max(b.top for b in boxes))
-
-
-def _union(boxes):
-    return db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
-                  max(b.right for b in boxes), max(b.top for b in boxes))
+        cover = union(boxes)
+        island.sketch.box(pair, cover.left, cover.bottom, cover.right, cover.top)
 
 
 def _mid(box):

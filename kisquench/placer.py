@@ -7,7 +7,7 @@ import klayout.db as db
 
 from . import devices, islands, tech, tracks
 from .islands import PITCH, Tap
-from .route import Drawing, snap, um
+from .route import Drawing, snap, um, union
 
 THICK_GAP = um(tech.WELL_SPACING)
 THIN_GAP = um(1.5)
@@ -21,9 +21,6 @@ SPINE_STEP = um(0.05)
 LABEL_SIZE = um(0.2)
 RISER_WIDTH = um(0.33)
 M3_AREA = 0.24e6
-
-__all__ = ["Floorplan", "PlaceError", "Tap", "channel_spans"]
-
 
 class PlaceError(RuntimeError):
     pass
@@ -185,7 +182,7 @@ class Floorplan:
             for island in row:
                 island.draw(drawing, island.x, y)
         self._draw_routes(drawing, routes, spines, assigned)
-        self._label(drawing, built, routes, spines, assigned)
+        self._label(drawing, routes, spines, assigned)
 
         self.placed = [Placed(m.device, island.x + m.shift) for row in built for island in row
                        for m in island.members]
@@ -282,27 +279,24 @@ class Floorplan:
     # run the left-edge assignment in every channel
     def _assign(self, routes, spines):
         assigned = {}
+        self.spans = {}
         for channel in sorted({r.channel for r in routes}):
             here = [r for r in routes if r.channel == channel]
             here += [Route(net, x, 0, None, channel, "spine") for net, x in spines.items()
                      if any(r.net == net for r in here)]
-            spans = channel_spans(here)
+            self.spans[channel] = channel_spans(here)
             try:
-                assigned[channel] = tracks.assign(spans, column_constraints(here), gap=SPAN_GAP)
+                assigned[channel] = tracks.assign(self.spans[channel], column_constraints(here), gap=SPAN_GAP)
             except tracks.TrackError as error:
                 error.channel = channel
                 raise
-        self.spans = {channel: channel_spans([r for r in routes if r.channel == channel] +
-                                             [Route(n, x, 0, None, channel, "spine") for n, x in spines.items()
-                                              if any(r.net == n and r.channel == channel for r in routes)])
-                      for channel in assigned}
         return assigned
 
     # stack the rows, each clear of the channel below it
     def _stack(self, built, assigned):
         count = {c: (max(tracks.values()) + 1 if tracks else 0) for c, tracks in assigned.items()}
-        boxes = [_union([island.box.moved(island.x, 0) for island in row]) for row in built]
-        routed = [_union([island.routed.moved(island.x, 0) for island in row if island.routed]) for row in built]
+        boxes = [union([island.box.moved(island.x, 0) for island in row]) for row in built]
+        routed = [union([island.routed.moved(island.x, 0) for island in row if island.routed]) for row in built]
         self.row_y = [0]
         self.track_top = {}
         below = count.get(-1, 0)
@@ -360,7 +354,7 @@ class Floorplan:
             drawing.wire(tech.MET4, x, min(ys), x, max(ys), um(tech.METALS[4][1]))
 
     # label the ports and the named inner nets on their widest shape
-    def _label(self, drawing, built, routes, spines, assigned):
+    def _label(self, drawing, routes, spines, assigned):
         for net in self.subckt.ports + self.labels:
             port = net in self.subckt.ports
             if net in spines:
@@ -407,8 +401,3 @@ def _stub(drawing, x, y, width):
 # a label square small enough to sit on any via pad
 def _square(x, y):
     return db.Box(x - LABEL_SIZE // 2, y - LABEL_SIZE // 2, x + LABEL_SIZE // 2, y + LABEL_SIZE // 2)
-
-
-def _union(boxes):
-    return db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
-                  max(b.right for b in boxes), max(b.top for b in boxes))

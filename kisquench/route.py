@@ -13,6 +13,13 @@ def snap(value):
     return int(round(value / GRID)) * GRID
 
 
+def union(boxes):
+    """Return the box that bounds every box given."""
+    boxes = list(boxes)
+    return db.Box(min(b.left for b in boxes), min(b.bottom for b in boxes),
+                  max(b.right for b in boxes), max(b.top for b in boxes))
+
+
 def um(value):
     """Return value in um as database units snapped to the grid."""
     return snap(value * 1000)
