@@ -7,7 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CELLS := cascode_mirror current_switch ring_island tiler_demo level_shifter pixel
-SCHEMATICS := $(CELLS)
+# the summing output is drawn as a schematic only, until its layout step
+SCHEMATICS := $(CELLS) summing
 THICK_CELLS := cascode_mirror ring_island level_shifter pixel
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -37,6 +38,8 @@ build/netlist/%.spice: xschem/%.sch | $(XSCHEM_HOME)/.xschem
 	@rm -rf build/netlist/$*.tmp
 
 build/netlist/pixel.spice: xschem/level_shifter.sym xschem/level_shifter.sch
+build/netlist/summing.spice: xschem/summing_unit.sym xschem/summing_unit.sch xschem/summing_reference.sym \
+  xschem/summing_reference.sch
 
 build/gds/cascode_mirror.gds: build/netlist/cascode_mirror.spice kisquench/primitives/mirror.py $(LIBRARY)
 	$(PYTHON) -m kisquench.primitives.mirror $< $@
@@ -70,7 +73,7 @@ pytest: netlists
 
 test: pytest check-rings signoff
 
-sizing: build/netlist/pixel.spice
+sizing: build/netlist/pixel.spice build/netlist/summing.spice
 	$(PYTHON) -m kisquench.sizing
 
 clean:
