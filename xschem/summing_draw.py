@@ -91,12 +91,13 @@ def reference_devices():
             mos("MCV", "pfet_g5v0d10v5", "CD", "VBP", "CT", "VDDH", 10, 2, 2),
             mos("MCY", "pfet_g5v0d10v5", "VC", "Y", "CT", "VDDH", 10, 2, 2),
             mos("MCL1", "nfet_g5v0d10v5", "CD", "CD", "VSS", "VSS", 2, 4),
-            mos("MCL2", "nfet_g5v0d10v5", "VC", "CD", "VSS", "VSS", 2, 4)]
+            mos("MCL2", "nfet_g5v0d10v5", "VC", "CD", "VSS", "VSS", 2, 4),
+            mos("MCC", "pfet_g5v0d10v5", "VDDH", "VC", "VDDH", "VDDH", 20, 10, 2)]
     return [("pMOS bank: low-voltage cascode, its gate bias set by RC, its current by MD", bank),
             ("core: I = V_BE/R1 + dV_BE/R2, R1A one unit longer than R1B so that the loop leaves the zero state", core),
             ("core amplifier with degenerated thick pMOS pair and MK on OA for phase margin", amp),
             ("start-up: SU low while the bank is off pulls OA up", start),
-            ("copy: MCY servoes the twin's drain Y to VBP through the native cascode MCAS", copy)]
+            ("copy: MCY servoes the twin's drain Y to VBP through the native cascode MCAS, MCC sets the pole", copy)]
 
 
 def top_devices():
