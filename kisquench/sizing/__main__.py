@@ -7,6 +7,8 @@ from .mirror import cascode_mirror
 from .ngspice import CORNERS, REPORT, ROOT, SizingError, verdict
 from .pixel import (DROOP_LIMIT, LATCH_CURRENT, QUENCH_BUDGET, RECHARGE_BUDGET, hold_checks, pixel_sizing,
                     worst_check)
+from .reference import reference_sizing
+from .reference_report import print_reference, write_reference_report
 from .report import write_report
 from .unit import MIN_MARGIN, predict_unit_current, unit_cell
 
@@ -56,7 +58,9 @@ def main():
         mirror = cascode_mirror()
         predicted = predict_unit_current("tt")
         pixel = pixel_sizing()
+        reference = reference_sizing()
         write_report(cell, mirror, predicted, pixel)
+        write_reference_report(reference)
     except SizingError as error:
         print(f"sizing: FAIL {error}", file=sys.stderr)
         return 1
@@ -69,6 +73,7 @@ def main():
     print(f"sizing: mirror {mirror.device.label} nf={mirror.device.nf}, predicted unit current "
           f"{predicted * 1e6:.2f} uA at tt")
     print_pixel(pixel)
+    print_reference(reference)
     print(f"sizing: wrote {REPORT.relative_to(ROOT)} in {time.monotonic() - started:.0f} s")
     return 0
 

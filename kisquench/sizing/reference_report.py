@@ -1,0 +1,198 @@
+"""Sizing report of the summing reference."""
+
+from .kitmodels import RESISTORS
+from .ngspice import REPORT, TYPICAL, SizingError, verdict
+from .pixel import SEVEN_CORNERS
+from .reference import (COPY_LIMIT, LOAD, RAMP, RIPPLE_LIMIT, SETTLE_LIMIT, STOP, TEMPERATURES, UNIT_TEMPERATURES,
+                        UNIT_VOLTAGE, WINDOW, copy_margin, flattest, least_margin, sections, spread, worst_copy)
+from .report import table, volts
+
+HEADING = "Summing reference"
+KINDS = {"sink": "sink current", "unit": "unit current"}
+
+
+def micro(value):
+    return f"{value * 1e6:.2f}"
+
+
+def percent(value, places=2):
+    return f"{value * 100:+.{places}f}"
+
+
+def state(tc):
+    return "on" if tc else "off"
+
+
+def kohm(value):
+    return f"{value / 1e3:.2f}"
+
+
+def flat_text(values):
+    low, high, slope = flattest(values)
+    return f"{low:g} to {high:g} C ({slope * 1e6:+.0f} ppm/K)"
+
+
+def sweep_rows(sizing, kind):
+    rows = []
+    for section in sections():
+        for tc in (False, True):
+            values = sizing.sweep(section, tc, kind)
+            rows.append([section, state(tc)] + [micro(values[temp]) for temp in TEMPERATURES]
+                        + [f"{spread(values) * 100:.1f}", flat_text(values)])
+    return rows
+
+
+def reference_lines(sizing):
+    chains = sizing.drawn.chains
+    count, w, l = chains["R2"]
+    lines = [
+        HEADING,
+        "-" * len(HEADING),
+        "",
+        "The summing output's VDDH reference is checked as drawn, in the netlist that "
+        "``make build/netlist/summing.spice`` writes. Unlike the sections above, each figure here comes from a "
+        f"transient of the whole ``summing`` cell with every D input high and OUTP and OUTN each into "
+        f"{LOAD:g} ohm. The supplies and the D inputs ramp from 0 V over {RAMP * 1e6:g} us, and each value is "
+        f"the average from {(STOP - WINDOW) * 1e6:g} us to {STOP * 1e6:g} us, because the reference has more "
+        "than one DC solution and an operating point can settle on a wrong one. A run fails when the sink "
+        f"current or the OUTP current moves by more than {SETTLE_LIMIT * 100:g} % from the microsecond before, "
+        f"when the sink current swings by more than {RIPPLE_LIMIT * 100:g} % in the last microsecond, or when "
+        "VBP is outside 0 V to VDD. The decks are under ``build/sizing/`` with names that begin with "
+        "``reference_``.",
+        "",
+        "Resistor temperature coefficient",
+        "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~",
+        "",
+        "The body of the kit's res_xhigh_po is a behavioural resistor whose value depends on its own voltage, "
+        "and ngspice does not apply the tc1 and tc2 of its model card to it. Sign-off therefore sees the "
+        "resistors with no temperature coefficient, though the card gives about -2.5e-3 per K. The script "
+        "writes a copy of the kit's ``continuous/models_resistors.spice`` to ``build/sizing/models/`` with the "
+        "card's tc1 and tc2 added to the body line, and it stops if that line is not found. The tables give "
+        "each figure both as sign-off sees it (TC off) and with the kit's coefficient restored (TC on).",
+        "",
+        f"One drawn unit of {w:g} x {l:g} um with {UNIT_VOLTAGE:g} V across it gives the values below, at the "
+        "tt models and the nominal resistor corner. Note that ngspice takes the restored coefficients from "
+        "27 C rather than the card's 25 C, so the two agree at 27 C.",
+        "",
+    ]
+    lines += table(["TC"] + [f"{temp:g} C (kohm)" for temp in UNIT_TEMPERATURES],
+                   [[state(tc)] + [kohm(sizing.units[("nom", temp, tc)]) for temp in UNIT_TEMPERATURES]
+                    for tc in (False, True)])
+
+    lines += ["Core resistors", "~~~~~~~~~~~~~~", "",
+              "Each string is a series of equal units, walked from its top node to its bottom node in the "
+              "netlist. The values are the unit at 27 C times the count, at each resistor corner of the "
+              "combined library (its ``parameters_res`` and ``rescap`` files).", ""]
+    rows = []
+    for name, (units, _, _) in chains.items():
+        rows.append([name, units] + [kohm(sizing.resistance(name, resistor)) for resistor in RESISTORS])
+    lines += table(["string", "units"] + [f"{resistor} (kohm)" for resistor in RESISTORS], rows)
+    r1a, r1b, r2 = (sizing.resistance(name) for name in ("R1A", "R1B", "R2"))
+    lines += [f"The ratios follow the unit counts at every corner: R1A/R1B = {r1a / r1b:.3f}, "
+              f"R2/R1B = {r2 / r1b:.3f} and R2/R1A = {r2 / r1a:.3f}.", ""]
+
+    lines += ["Reference current over temperature", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
+              "The sink current is the drain current of MSK, and the unit current is the OUTP current over "
+              "eight. Each model section runs at the supplies of its sign-off corners. The spread is the "
+              "highest less the lowest current over the mean, and the flattest span is the pair of "
+              "neighbouring temperatures with the least change, given as the slope over the mean.", ""]
+    for kind, title in KINDS.items():
+        lines += [f"{title.capitalize()}, in uA:", ""]
+        lines += table(["models", "TC"] + [f"{temp:g} C" for temp in TEMPERATURES]
+                       + ["spread (%)", "flattest"], sweep_rows(sizing, kind))
+    lines += ["The same runs give the currents at the seven corners of the sign-off list.", ""]
+    rows = []
+    for corner in SEVEN_CORNERS:
+        row = [corner.name]
+        for tc in (False, True):
+            point = sizing.at_corner(corner, tc)
+            row += [micro(point.sink), micro(point.unit)]
+        rows.append(row)
+    lines += table(["corner", "sink, TC off (uA)", "unit, TC off (uA)", "sink, TC on (uA)", "unit, TC on (uA)"],
+                   rows)
+
+    lines += ["Copy into VBP", "~~~~~~~~~~~~~", "",
+              "The servo holds the twin MTW's drain at VBP, so the sink MSK copies the twin's current. The copy "
+              f"error is the sink current over the twin current, less one, and must stay within "
+              f"{COPY_LIMIT * 100:g} % at the four checked corners, at each resistor corner and with the TC "
+              "off and on. The margin is the sink's V_DS - V_DSAT as ngspice reports it.", ""]
+    rows = []
+    for point in sizing.copy_points():
+        rows.append([point.corner.name, point.resistor, state(point.tc), micro(point.sink),
+                     volts(point.twin_vds), volts(point.sink_vds), volts(point.sink_vdsat), volts(point.margin),
+                     percent(point.copy_error, 3), verdict(copy_margin(point))])
+    lines += table(["corner", "resistors", "TC", "sink (uA)", "twin V_DS (V)", "sink V_DS (V)",
+                    "sink V_DSAT (V)", "margin (V)", "copy error (%)", "result"], rows)
+    point, _ = worst_copy(sizing.copy_points())
+    lines += [f"The largest copy error is {percent(point.copy_error, 3)} % at {point.corner.name} with "
+              f"{point.resistor} resistors and the TC {state(point.tc)}.", ""]
+    point, margin = least_margin(sizing.copy_points())
+    if margin < 0:
+        low = sorted({p.corner.name for p in sizing.copy_points() if p.margin < 0})
+        lines += [f"Note that the sink is below saturation at {', '.join(low)}, by as much as "
+                  f"{-margin * 1e3:.0f} mV with {point.resistor} resistors and the TC {state(point.tc)}. There "
+                  "VBP is the lowest, because the diode MDP needs its largest V_SG. The copy holds because the "
+                  "twin's drain follows the sink's, but the sink then loses its high output resistance.", ""]
+
+    typical = sizing.at_corner(TYPICAL, False)
+    lines += ["Predicted unit current", "~~~~~~~~~~~~~~~~~~~~~~", "",
+              f"At tt and 27 C the sink draws {micro(typical.sink)} uA. Fed to the single-device prediction of "
+              f"the unit cell with the drawn source and switch, it gives {micro(sizing.predicted)} uA per unit, "
+              f"and the whole output gives {micro(typical.unit)} uA. The test "
+              "``tests/test_sizing_reference.py`` runs its own transient of the drawn ``summing`` cell and "
+              "needs the unit current to agree with the prediction within 10 %.", ""]
+    return lines
+
+
+def write_reference_report(sizing, path=REPORT):
+    """Replace the reference section at the end of the report with a new one."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read the report {path}: {error}") from None
+    marker = f"\n{HEADING}\n{'-' * len(HEADING)}\n"
+    if marker in text:
+        text = text[:text.index(marker)]
+    path.write_text(text.rstrip() + "\n\n" + "\n".join(reference_lines(sizing)).rstrip() + "\n")
+
+
+def print_reference(sizing):
+    shown = ", ".join(f"{name} {units} units {kohm(sizing.resistance(name))} kohm"
+                      for name, (units, _, _) in sizing.drawn.chains.items())
+    r1a, r1b, r2 = (sizing.resistance(name) for name in ("R1A", "R1B", "R2"))
+    print(f"sizing: reference {shown}, R1A/R1B {r1a / r1b:.3f}, R2/R1B {r2 / r1b:.3f}, R2/R1A {r2 / r1a:.3f}")
+    for resistor in RESISTORS:
+        unit = sizing.units[(resistor, 27, False)]
+        print(f"sizing: reference unit resistor {resistor} {unit:.0f} ohm at 27 C, R1A "
+              f"{kohm(sizing.resistance('R1A', resistor))} kohm, R1B {kohm(sizing.resistance('R1B', resistor))} "
+              f"kohm, R2 {kohm(sizing.resistance('R2', resistor))} kohm")
+    for tc in (False, True):
+        shown = ", ".join(f"{temp:g} C {kohm(sizing.units[('nom', temp, tc)])}" for temp in UNIT_TEMPERATURES)
+        print(f"sizing: reference unit resistor TC {state(tc)}: {shown} kohm")
+
+    # currents over temperature
+    for kind, title in KINDS.items():
+        for section in sections():
+            for tc in (False, True):
+                values = sizing.sweep(section, tc, kind)
+                shown = ", ".join(f"{temp:g} C {micro(value)}" for temp, value in values.items())
+                print(f"sizing: reference {title} {section} TC {state(tc)}: {shown} uA, spread "
+                      f"{spread(values) * 100:.1f} %, flattest {flat_text(values)}")
+    for corner in SEVEN_CORNERS:
+        shown = ", ".join(f"TC {state(tc)} sink {micro(sizing.at_corner(corner, tc).sink)} uA unit "
+                          f"{micro(sizing.at_corner(corner, tc).unit)} uA" for tc in (False, True))
+        print(f"sizing: reference at {corner.name}: {shown}")
+
+    # copy into VBP
+    for point in sizing.copy_points():
+        print(f"sizing: reference copy {point.corner.name} resistors {point.resistor} TC {state(point.tc)}: "
+              f"V_DS twin {volts(point.twin_vds)} V sink {volts(point.sink_vds)} V, margin {volts(point.margin)} V, "
+              f"copy error {percent(point.copy_error, 3)} %, {verdict(copy_margin(point))}")
+    point, margin = worst_copy(sizing.copy_points())
+    print(f"sizing: reference largest copy error {percent(point.copy_error, 3)} % ({point.label}), "
+          f"{verdict(margin)}")
+    point, margin = least_margin(sizing.copy_points())
+    print(f"sizing: reference least sink margin {margin:.3f} V ({point.label})")
+    typical = sizing.at_corner(TYPICAL, False)
+    print(f"sizing: reference predicted unit current {micro(sizing.predicted)} uA at tt from the sink's "
+          f"{micro(typical.sink)} uA, whole output {micro(typical.unit)} uA")
