@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waveforms  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 ARRIVALS = ROOT / "tests" / "cases" / "arrivals_50mcps_seed1.txt"
 WAVEFORM = "countloss.data"
@@ -49,32 +52,7 @@ def read_arrivals(path):
 
 def read_waveform(path):
     """Return {column: array} from the file that the deck writes with wrdata."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no waveform file at {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or lines[0].split() != COLUMNS:
-        raise ValueError(f"{path} does not begin with the columns {' '.join(COLUMNS)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        try:
-            if len(fields) != len(COLUMNS):
-                raise ValueError
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path} line {number} is not {len(COLUMNS)} numbers: {line[:60]!r}") from None
-
-    # check the samples
-    data = np.array(rows).reshape(-1, len(COLUMNS))
-    if len(data) < 2:
-        raise ValueError(f"{path} holds {len(data)} samples")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path} holds a value that is not finite")
-    if not np.all(np.diff(data[:, 0]) > 0):
-        raise ValueError(f"{path} has a time that does not rise")
-    return dict(zip(COLUMNS, data.T))
+    return waveforms.read(path, COLUMNS)
 
 
 def rising_edges(signal, level):

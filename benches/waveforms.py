@@ -1,4 +1,4 @@
-"""Summing bench waveforms."""
+"""Bench waveforms."""
 
 import argparse
 import os
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-# The reference's start-up settles within about 4 us, so nothing is measured before this.
+# The summing reference's start-up settles within about 4 us, so no level is read before this.
 SETTLE_S = 6e-6
 
 
