@@ -26,7 +26,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - The cascoded 1.8 V unit cell does not fit in VDD. At ss -40 C and 1.62 V the switch source node sits at 1.12 V even for a 20/0.15 um switch, so cascode and source are in triode.
      - high
      - The unit cell has no separate cascode. A saturated minimum-length switch of 10 um to 20 um cascodes a long-channel source, and a replica switch sits in the reference branch.
-     - The unit-cell margins in ``doc/sizing.rst`` (``python -m kisquench.sizing``) and ``tests/test_sizing.py``. The ``codes`` and ``mismatch`` benches at ss_cold are not built yet.
+     - Partly, on the schematic. The unit-cell margins in ``doc/sizing.rst`` (``python -m kisquench.sizing``) and ``tests/test_sizing.py``. Over 10 mismatch samples at ss_cold the ``mismatch`` bench gives an INL of at most 0.029 unit (row ``inl_mc_ss_cold``, ``signoff sim ... mismatch --corner ss_cold --samples 10 --schematic`` on commit 24d7bc4), and ``compliance`` holds 1 % up to at least 1.04 V at every corner (``signoff run`` on commit 318ebeb). The ``codes`` bench of the row is not built yet.
    * - 4
      - The reset pulse ends before the sense reports the recharge. The down-shifted sense lags by 1.44 ns to 2.76 ns plus 1.0 ns of level shifter against a fixed 2.5 ns pulse, so a new hold starts every cycle.
      - high
@@ -46,7 +46,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - INL in units of its own slope cannot see an OUTP to OUTN short or an L cut on the shared unit subcircuit.
      - medium
      - The benches print nan when the end-point step is under 50 uA, and the L cut is planted on the unit that D0 steers.
-     - Not built yet. The faults ``outp_outn_short`` and ``current_source_l_cut`` on the ``inl_mc`` and ``unit_current_high_mc`` rows will cover it.
+     - Partly, on the schematic. ``benches/mismatch.py`` prints nan for an end-point step under 50 uA, and ``tests/test_summing_benches.py`` checks it at 49.9 uA and 50.1 uA. The fault ``current_source_l_cut`` (entries ``current_source_l_cut_high`` and ``current_source_l_cut_inl``) gives a D0 step of 257 uA to 270 uA and an INL of 1.16 to 1.20 unit, and fails both rows (``signoff run`` on commit 318ebeb). The fault ``outp_outn_short`` comes with the summing layout.
    * - 8
      - The count-loss rule used the 90 % recovery point as its dead time, which gives about 3.4 % more counts than the rule at 50 Mcps, so the seed decides the row.
      - medium
@@ -61,7 +61,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - The unit-current budget left out the resistor's own spread. At the res_xhigh_po corners the unit current is about 118 uA and 87 uA.
      - medium
      - The budget is a linear sum within one corner (8.5 %). The passives crossing keeps both resistor cases as rows, listed as unmet with their figures.
-     - Not built yet. The crossing study will cover it.
+     - Partly. The sizing report gives the reference at both resistor corners of the kit, 113 uA to 116 uA (low) and 85 uA to 87 uA (high) at ss with the kit's resistor coefficient (``python -m kisquench.sizing`` on commit f1bfa8e). The crossing study, which keeps both cases as rows, is not built yet.
    * - 11
      - MR turned off by a 200 ps edge kicks a 300 fF cathode by 49 mV to 62 mV, past the 50 mV stretch row.
      - medium
@@ -111,7 +111,7 @@ A review of the later changes (placement by floorplan, crossed supplies, the dow
      - A cascode on the sink's side cannot equalise the bias copy. At ss -40 C VBP is 0.31 V for 110 uA while the sink's diode twin sits at 1.03 V to 1.28 V, so an 80/1 um thick sink with such a cascode delivered 5.7 % to 17 % less than its input.
      - high
      - The twin is brought down to the sink's drain voltage, by a wide-swing cascode in both branches or by an amplifier on VDDH that servoes the twin's drain to VBP. The copy error must stay under 1 % at the four extreme corners and both resistor corners.
-     - Not built yet. The summing output step adds the copy error and the twin's and sink's V_DS to the sizing report, and the ``mismatch`` rows at ss_cold.
+     - Yes, on the schematic. The native cascode MCAS, driven by a thick-pMOS amplifier, holds the twin's drain at VBP. The sizing report prints the twin's and the sink's V_DS side by side, and the copy error is within -0.37 % at the four extreme corners, both resistor corners and with and without the resistor's coefficient (``python -m kisquench.sizing`` on commit f1bfa8e). Over mismatch at ss_cold the INL is at most 0.029 unit (row ``inl_mc_ss_cold``).
    * - L2
      - With VDDH up first and VDD at 0 V, the level shifter's OUT floats at 0.66 V to 0.88 V. Where that reaches MR as on, a 15/0.5 um MR feeds an avalanche at vbrk 1.5 V with 0.75 mA to 1.85 mA, and the first dark count stays latched.
      - medium-high

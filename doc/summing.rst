@@ -1,0 +1,163 @@
+Summing output
+==============
+
+The summing output turns the eight pixels' PULSE outputs into one current. Each of its eight unit cells steers about 100 uA to OUTP while its D input is high and to OUTN otherwise, so the OUTP current counts the pixels that are in their dead time and can stand in for an APD at the input of your transimpedance amplifier. It follows the current-steering readout of "Single Photon Avalanche Diodes for Optical Communications" (Chitnis), chapter 5, redrawn for SKY130 with its own current reference. The schematics are ``xschem/summing.sch``, ``xschem/summing_unit.sch`` and ``xschem/summing_reference.sch``, all three written by ``xschem/summing_draw.py``. Edit the sizes there and run ``python3 xschem/summing_draw.py`` to redraw them. The cell has no layout yet, so sign-off holds its rows on the schematic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - domain
+     - description
+   * - D0 to D7
+     - input
+     - 1.8 V
+     - steer unit k to OUTP while high, to OUTN while low
+   * - OUTP
+     - inout
+     - 0 V to about 0.6 V
+     - summed current of the units whose D is high, into the receiver's input
+   * - OUTN
+     - inout
+     - 0 V to about 0.6 V
+     - current of the other units, to a dummy load or VSS
+   * - VDD
+     - supply
+     - 1.8 V
+     - unit cells, their drivers and the VBP diode
+   * - VDDH
+     - supply
+     - 3.3 V
+     - current reference
+   * - VSS
+     - ground
+     -
+     -
+
+Unit cell
+---------
+
+The unit cell (``summing_unit``) holds a pfet_01v8 current source of 70/1 um (MSRC) with its gate on VBP, and a pair of pfet_01v8 switches of 10/0.15 um (MSP to OUTP, MSN to OUTN) on the common node COM. The switch that is on is saturated and cascodes the source, so the cell has no separate cascode device. All three devices have their n-well on VDD. The saturation margins of the source and the switch at the four extreme corners are in ``doc/sizing.rst``.
+
+The driver turns D into the two switch gates. GN is D through two inverters, and GP is D through a pass gate that is always on and one inverter, so both paths have two stages. In a run of the unit cell alone with VBP held, the 50 % points of GP and GN were within 5 ps of each other and the gates crossed between 0.82 V and 1.15 V at tt, ss -40 C and ff 125 C.
+
+Reference
+---------
+
+The row has no current reference input, so ``summing`` makes its own on VDDH in thick devices (``summing_reference``). Its output is the current that the sink MSK draws from VBP. VBP is the gate of the diode-connected MDP (70/1 um, the same as each unit source) above the replica switch MRS, whose gate is at 0 V, so MDP sees the drain voltage of a unit source that is steering.
+
+Core
+~~~~
+
+The core is a Banba reference. The pnp Q1 (pnp_05v5, 3.4 um square) sits at node A with R1A to VSS, and node B has R1B to VSS and R2 in series with eight pnps to VSS. An amplifier holds A and B equal, and each branch then carries
+
+   I = V_BE / R1 + dV_BE / R2
+
+with dV_BE = (kT/q) ln 8. Every resistor is a string of res_xhigh_po units of 1.41/5 um, about 7.4 kohm each at the typical corner. R1A has six units, R1B five and R2 sixteen. The ratio sets the temperature coefficient. The poly resistor falls by about 0.25 % per K and V_BE by about 0.28 % per K of its value, so only a small dV_BE term is needed, and the current is flattest between 40 C and 60 C with the kit's resistor temperature coefficient.
+
+R1A is one unit longer than R1B on purpose. Below the current where the pnps conduct, A and B would otherwise both be I R1 and the amplifier would see no difference, so any offset could hold the core at a low current. With R1A longer, A stays above B there, and the loop drives the current up until Q1 conducts.
+
+The amplifier is a thick pMOS pair (MIA, MIB, 20/4 um) with ten resistor units of degeneration on each side and an nMOS mirror load. Its output OA drives MD, which sets the current of the bank's diode leg. The 60/20 um thick nMOS MK on OA gives the loop at least 52 degrees of phase margin at every corner, in AC runs of the loop broken at MD's gate that were made while sizing and not kept. Without MK and the degeneration the loop oscillated with a period of about 18 us.
+
+Bank
+~~~~
+
+The bank is a low-voltage cascode of pfet_g5v0d10v5 devices of 20/4 um with four fingers. The diode leg passes its current through RC (six units) from PG to CG, so the cascode gates sit about 0.9 V below the source gates. One leg each feeds A and B, and five legs feed the copy.
+
+The plan placed the stacked-diode cascode mirror primitive (``cascode_mirror``) here. With two diodes in series its input node sits at VDDH minus two V_SG, about 0.6 V at ss -40 C with VDDH at 3.0 V, below the 0.8 V that node A needs there, so the bank takes the primitive's devices in the low-voltage form instead. The primitive remains a cell of its own.
+
+Start-up
+~~~~~~~~
+
+MS1 copies the bank current into SU against the long pull-down MS2. While the bank is off, SU is low and MS3 pulls OA up, which turns MD and the bank on. Once the bank carries about half its current, SU rises to VDDH and MS3 is off.
+
+Copy into the 1.8 V domain
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The five output legs feed 100 uA into node X. X is the gate of the twin MTW and of the sink MSK, two equal thick nMOS of 40/4 um. The sink's drain is VBP, which sits near 0.3 V at ss -40 C, so a plain mirror whose twin sits at V_DS = V_GS would copy 5 % to 16 % low. The native nMOS MCAS (nfet_05v0_nvt, 10/1 um) between X and the twin's drain Y instead holds Y at VBP. The small amplifier MCV/MCY with its thick pMOS pair compares Y with VBP and drives MCAS's gate, and MCC sets its dominant pole, for about 87 degrees of phase margin in the same kind of AC run. A native device is used because its gate must sit only a few hundred mV above Y, which the amplifier's output can reach at every corner.
+
+What the simulator sees
+-----------------------
+
+ngspice ignores the kit's temperature coefficient of the res_xhigh_po body, whose model is a behavioural resistor. Sign-off therefore simulates every res_xhigh_po as if it did not change with temperature. With the kit's coefficient restored, the reference is flat within about 2.5 % from -40 C to 125 C. As sign-off sees it, the current rises by about 15 % at -40 C and falls by about 24 % at 125 C. ``doc/sizing.rst`` prints both for every corner. The rows on the summing output itself run at the typical corner, where the two agree.
+
+The sink runs at the edge of saturation at ss -40 C, where VBP is near 0.31 V. The sizing report gives its margin as +27 mV with the kit's resistor coefficient, and as -17 mV as sign-off sees it (-68 mV at the low resistor corner, where the current is highest). The copy still holds, because the twin's drain follows the sink's. A wider sink would leave MCAS without drain voltage at ff 125 C, where VBP rises to 0.93 V.
+
+Results
+-------
+
+The rows below are judged on the schematic. The mismatch rows run 10 samples at tt, and ``unit_sigma`` runs 40. Every figure is from ``signoff run signoff/kisquench.toml`` on commit 318ebeb, except ``inl_mc_ss_cold``, which is from ``signoff sim signoff/kisquench.toml mismatch --corner ss_cold --samples 10 --schematic`` on commit 24d7bc4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+   * - ``unit_current_low_mc``
+     - at least 90 uA
+     - 97.85 uA
+     - tt, 10 samples
+   * - ``unit_current_high_mc``
+     - at most 110 uA
+     - 103.65 uA
+     - tt, 10 samples
+   * - ``inl_mc``
+     - at most 0.5 unit
+     - 0.026 unit
+     - tt, 10 samples
+   * - ``inl_mc_ss_cold`` (own row)
+     - at most 0.5 unit
+     - 0.029 unit
+     - ss_cold, 10 samples
+   * - ``unit_sigma`` (stretch)
+     - at most 2 %
+     - 1.51 %
+     - tt, 40 samples
+   * - ``glitch`` (stretch)
+     - at most 20 fC
+     - 2.76 fC
+     - ss_cold
+   * - ``compliance`` (stretch)
+     - at least 0.6 V
+     - 1.04 V
+     - ss_hot
+
+The sigma of ``unit_sigma`` holds the reference's own mismatch, which moves every unit together, as well as the unit source's. The fault ``current_source_l_cut`` shortens the source of the unit that D0 steers to 0.5 um. Its step then reads 257 uA to 270 uA and the INL 1.16 to 1.20 unit, so both ``unit_current_high_mc`` and ``inl_mc`` fail, as they must.
+
+The reference current below is the sink's current from the sizing script (``python -m kisquench.sizing`` on commit f1bfa8e), as sign-off sees it and with the kit's resistor coefficient restored. The copy error stays within -0.37 % at the four extreme corners and both resistor corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sign-off's view (uA)
+     - kit coefficient restored (uA)
+   * - tt
+     - 100.52
+     - 100.52
+   * - tt_cold
+     - 115.79
+     - 98.21
+   * - tt_hot
+     - 76.11
+     - 98.26
+   * - ss_cold
+     - 115.58
+     - 98.11
+   * - ss_hot
+     - 76.14
+     - 98.28
+   * - ff_cold
+     - 115.75
+     - 98.17
+   * - ff_hot
+     - 76.08
+     - 98.22
+
+At the resistor corners of the kit, with the kit's coefficient, the current moves to 113 uA to 116 uA (low) and 85 uA to 87 uA (high) at ss, because res_xhigh_po spreads from 1700 to 2300 ohm per square and no passive of the kit is tighter. The unit-current rows of the row cannot hold there, and a trim or an external reference is needed for that.

@@ -64,4 +64,4 @@ To see what a bench prints at one corner while you work, run for example `signof
 
 Sign-off judges the pixel's rows on its extracted layout, and the summing output's rows on its schematic until it is laid out. The summing benches start every run from all supplies at 0 V and measure from 6 us on, because an operating point of the reference can settle on a false solution. The rows `ROW_cross_ss` and `ROW_cross_ff` repeat `quench_delay`, `deadtime_min`, `switch_overlap` and `enable_rearm` with VDDH at 3.6 V on the ss corners and at 3.0 V on the ff corners.
 
-The specification is in `signoff/kisquench.limits.toml`, a locked copy that you must never edit. The sizing report is `doc/sizing.rst`, which covers the summing output's unit cell and mirror and the pixel's switches, sense window, hold times and keeper. The pixel's design guide is `doc/pixel.rst`, the summing output's is `doc/summing.rst`, and `doc/design_review.rst` lists the findings of the plan's review and what covers each.
+The specification is in `signoff/kisquench.limits.toml`, a locked copy that you must never edit. The sizing report is `doc/sizing.rst`, which covers the summing output's unit cell, mirror and reference and the pixel's switches, sense window, hold times and keeper. The pixel's design guide is `doc/pixel.rst`, the summing output's is `doc/summing.rst`, and `doc/design_review.rst` lists the findings of the plan's review and what covers each.
