@@ -17,9 +17,11 @@ MINIMUM = {
     "pfet_01v8": (0.15, 0.42),
     "nfet_g5v0d10v5": (0.50, 0.42),
     "pfet_g5v0d10v5": (0.50, 0.42),
+    "nfet_05v0_nvt": (0.90, 0.42),
     "res_xhigh_po": (0.50, 0.35),
 }
-MOS_MODELS = tuple(PREFIX + kind for kind in ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5"))
+MOS_MODELS = tuple(PREFIX + kind for kind in ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5",
+                                              "nfet_05v0_nvt"))
 
 # devices that no generator draws yet, each with three nets
 # the bipolar's size is in its model name, and it takes no W or L
@@ -54,7 +56,7 @@ class Device:
 
     @property
     def is_thick(self):
-        return "g5v0d10v5" in self.kind
+        return "g5v0d10v5" in self.kind or "05v0" in self.kind
 
     @property
     def finger_w(self):

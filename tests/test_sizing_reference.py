@@ -5,6 +5,7 @@ import subprocess
 
 import pytest
 
+from kisquench import netlist
 from kisquench.sizing import kitmodels, ngspice, reference, reference_report, summing_netlist, unit
 
 MODELS = """* resistor models
@@ -220,21 +221,24 @@ def test_bad_resistor_unit_fails():
 
 # drawn netlist
 
-def unit_line(name, first, second, w=1.41):
-    return (name, ("sky130_fd_pr__res_xhigh_po", [first, second, "VSS"], {"w": f"{w:g}", "l": "5"}))
+def unit_part(name, first, second, w=1.41):
+    return netlist.Part(name, "sky130_fd_pr__res_xhigh_po", [first, second, "VSS"], w, 5.0)
+
+
+def string_cell(*parts):
+    return netlist.Subcircuit("summing_reference", ["VDDH", "VBP", "VSS"], parts=list(parts))
 
 
 def test_resistor_strings():
-    cell = dict([unit_line("XR2_0", "R2_1", "B"), unit_line("XR2_1", "R2_1", "R2_2"),
-                 unit_line("XR2_2", "E2", "R2_2")])
+    units = [unit_part("XR2_0", "R2_1", "B"), unit_part("XR2_1", "R2_1", "R2_2"), unit_part("XR2_2", "E2", "R2_2")]
     print("test_sizing_reference: a string of three units")
-    assert summing_netlist.chain_units(cell, "R2", "B", "E2") == (3, 1.41, 5.0)
-    assert summing_netlist.chain_units(cell, "R2", "E2", "B") == (3, 1.41, 5.0)
+    assert summing_netlist.chain_units(string_cell(*units), "R2", "B", "E2") == (3, 1.41, 5.0)
+    assert summing_netlist.chain_units(string_cell(*units), "R2", "E2", "B") == (3, 1.41, 5.0)
     cases = {
-        "broken": dict(cell, XR2_1=unit_line("XR2_1", "R2_1", "R2_9")[1]),
-        "branched": dict(cell, XR2_3=unit_line("XR2_3", "R2_1", "R2_7")[1]),
-        "unequal": dict(cell, XR2_1=unit_line("XR2_1", "R2_1", "R2_2", w=2.0)[1]),
-        "absent": {},
+        "broken": string_cell(units[0], unit_part("XR2_1", "R2_1", "R2_9"), units[2]),
+        "branched": string_cell(*units, unit_part("XR2_3", "R2_1", "R2_7")),
+        "unequal": string_cell(units[0], unit_part("XR2_1", "R2_1", "R2_2", w=2.0), units[2]),
+        "absent": string_cell(),
     }
     for case, broken in cases.items():
         print(f"test_sizing_reference: a string that is {case}")
