@@ -26,7 +26,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - The cascoded 1.8 V unit cell does not fit in VDD. At ss -40 C and 1.62 V the switch source node sits at 1.12 V even for a 20/0.15 um switch, so cascode and source are in triode.
      - high
      - The unit cell has no separate cascode. A saturated minimum-length switch of 10 um to 20 um cascodes a long-channel source, and a replica switch sits in the reference branch.
-     - Partly, on the schematic. The unit-cell margins in ``doc/sizing.rst`` (``python -m kisquench.sizing``) and ``tests/test_sizing.py``. Over 10 mismatch samples at ss_cold the ``mismatch`` bench gives an INL of at most 0.029 unit (row ``inl_mc_ss_cold``, ``signoff sim ... mismatch --corner ss_cold --samples 10 --schematic`` on commit 24d7bc4), and ``compliance`` holds 1 % up to at least 1.04 V at every corner (``signoff run`` on commit 318ebeb). The ``codes`` bench of the row is not built yet.
+     - Partly, on the schematic. The unit-cell margins in ``doc/sizing.rst`` (``python -m kisquench.sizing``) and ``tests/test_sizing.py``. Over 10 mismatch samples at ss_cold the ``mismatch`` bench gives an INL of at most 0.029 unit (``signoff sim ... mismatch --corner ss_cold --samples 10 --schematic`` on commit 24d7bc4), and ``compliance`` holds 1 % up to at least 1.04 V at every corner (``signoff run`` on commit 318ebeb). The ``codes`` bench of the row is not built yet.
    * - 4
      - The reset pulse ends before the sense reports the recharge. The down-shifted sense lags by 1.44 ns to 2.76 ns plus 1.0 ns of level shifter against a fixed 2.5 ns pulse, so a new hold starts every cycle.
      - high
@@ -111,7 +111,7 @@ A review of the later changes (placement by floorplan, crossed supplies, the dow
      - A cascode on the sink's side cannot equalise the bias copy. At ss -40 C VBP is 0.31 V for 110 uA while the sink's diode twin sits at 1.03 V to 1.28 V, so an 80/1 um thick sink with such a cascode delivered 5.7 % to 17 % less than its input.
      - high
      - The twin is brought down to the sink's drain voltage, by a wide-swing cascode in both branches or by an amplifier on VDDH that servoes the twin's drain to VBP. The copy error must stay under 1 % at the four extreme corners and both resistor corners.
-     - Yes, on the schematic. The native cascode MCAS, driven by a thick-pMOS amplifier, holds the twin's drain at VBP. The sizing report prints the twin's and the sink's V_DS side by side, and the copy error is within -0.37 % at the four extreme corners, both resistor corners and with and without the resistor's coefficient (``python -m kisquench.sizing`` on commit f1bfa8e). Over mismatch at ss_cold the INL is at most 0.029 unit (row ``inl_mc_ss_cold``).
+     - Yes, on the schematic. The native cascode MCAS, driven by a thick-pMOS amplifier, holds the twin's drain at VBP. The sizing report prints the twin's and the sink's V_DS side by side, and the copy error is within -0.37 % at the four extreme corners, both resistor corners and with and without the resistor's coefficient (``python -m kisquench.sizing`` on commit f1bfa8e). Over 10 mismatch samples at ss_cold the INL is at most 0.029 unit (``signoff sim`` on commit 24d7bc4).
    * - L2
      - With VDDH up first and VDD at 0 V, the level shifter's OUT floats at 0.66 V to 0.88 V. Where that reaches MR as on, a 15/0.5 um MR feeds an avalanche at vbrk 1.5 V with 0.75 mA to 1.85 mA, and the first dark count stays latched.
      - medium-high

@@ -90,7 +90,7 @@ The sink runs at the edge of saturation at ss -40 C, where VBP is near 0.31 V. T
 Results
 -------
 
-The rows below are judged on the schematic. The mismatch rows run 10 samples at tt, and ``unit_sigma`` runs 40. Every figure is from ``signoff run signoff/kisquench.toml`` on commit 318ebeb, except ``inl_mc_ss_cold``, which is from ``signoff sim signoff/kisquench.toml mismatch --corner ss_cold --samples 10 --schematic`` on commit 24d7bc4.
+The rows below are judged on the schematic. The mismatch rows run 10 samples at tt, and ``unit_sigma`` runs 40. Every figure is from ``signoff run signoff/kisquench.toml`` on commit 318ebeb, except the INL at ss_cold, which is from ``signoff sim signoff/kisquench.toml mismatch --corner ss_cold --samples 10 --schematic`` on commit 24d7bc4. That run is not a row of its own yet, because a row on the summing output can only pass once the cell is laid out.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The rows below are judged on the schematic. The mismatch rows run 10 samples at 
      - at most 0.5 unit
      - 0.026 unit
      - tt, 10 samples
-   * - ``inl_mc_ss_cold`` (own row)
+   * - INL over mismatch at ss_cold (a run, no row)
      - at most 0.5 unit
      - 0.029 unit
      - ss_cold, 10 samples
