@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from kisquench import tech
+from kisquench import netlist, tech
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BUILD = ROOT / "build" / "sizing"
@@ -75,6 +75,19 @@ class Mos:
 
     def param(self, name, key):
         return f"@m.x{name}.msky130_fd_pr__{self.model}[{key}]"
+
+
+def drawn_mos(cell, name, model, nets, path):
+    """Size of a drawn MOS of cell, checked against its expected model and nets."""
+    try:
+        device = cell.device(name)
+    except netlist.NetlistError:
+        raise SizingError(f"{cell.name} in {path} has no device {name}") from None
+    found = [device.drain, device.gate, device.source, device.body]
+    if device.kind != model or [net.upper() for net in found] != nets:
+        raise SizingError(f"{name} in {path} is {device.kind} on {' '.join(found)}, "
+                          f"expected {model} on {' '.join(nets)}")
+    return Mos(device.kind, device.w, device.l, device.nf)
 
 
 def even_fingers(width, most=FINGER_MAX):

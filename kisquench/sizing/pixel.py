@@ -7,7 +7,7 @@ from functools import lru_cache
 from kisquench import netlist
 
 from .ngspice import (CORNERS, FINGER_MAX, ROOT, TYPICAL, Corner, Mos, SizingError, check_margin, control,
-                      header, model_library, run_all, run_ngspice, tag, worst)
+                      drawn_mos, header, model_library, run_all, run_ngspice, tag, worst)
 
 NETLIST = ROOT / "build" / "netlist" / "pixel.spice"
 TT_COLD = Corner("tt_cold", "tt", -40, 1.8, 3.3)
@@ -85,18 +85,7 @@ def drawn_devices(path=NETLIST):
         cell = netlist.read(path, "pixel")
     except (netlist.NetlistError, OSError) as error:
         raise SizingError(f"cannot read the pixel netlist {path}: {error}") from None
-    devices = {}
-    for name, (model, *nets) in EXPECTED.items():
-        try:
-            device = cell.device(name)
-        except netlist.NetlistError:
-            raise SizingError(f"the pixel netlist {path} has no device {name}") from None
-        found = [device.drain, device.gate, device.source, device.body]
-        if device.kind != model or [net.upper() for net in found] != nets:
-            raise SizingError(f"{name} in {path} is {device.kind} on {' '.join(found)}, "
-                              f"expected {model} on {' '.join(nets)}")
-        devices[name] = Mos(device.kind, device.w, device.l, device.nf)
-    return devices
+    return {name: drawn_mos(cell, name, model, nets, path) for name, (model, *nets) in EXPECTED.items()}
 
 
 # window and hold judging

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 
 from .. import netlist
-from .ngspice import ROOT, Mos, SizingError
+from .ngspice import ROOT, SizingError, drawn_mos
 
 NETLIST = ROOT / "build" / "netlist" / "summing.spice"
 PREFIX = netlist.PREFIX
@@ -44,18 +44,8 @@ def read_drawn(path=NETLIST):
 
 
 def drawn_devices(cells, path=NETLIST):
-    devices = {}
-    for name, (cell, model, *nets) in EXPECTED.items():
-        try:
-            device = cells[cell].device(name)
-        except netlist.NetlistError:
-            raise SizingError(f"{cell} in {path} has no device {name}") from None
-        found = [device.drain, device.gate, device.source, device.body]
-        if device.kind != model or [net.upper() for net in found] != nets:
-            raise SizingError(f"{name} in {path} is {device.kind} on {' '.join(found)}, "
-                              f"expected {model} on {' '.join(nets)}")
-        devices[name] = Mos(device.kind, device.w, device.l, device.nf)
-    return devices
+    return {name: drawn_mos(cells[cell], name, model, nets, path)
+            for name, (cell, model, *nets) in EXPECTED.items()}
 
 
 def chain_units(cell, prefix, top, bottom):
