@@ -43,7 +43,7 @@ Unit cell
 
 The unit cell (``summing_unit``) holds a pfet_01v8 current source of 70/1 um (MSRC) with its gate on VBP, and a pair of pfet_01v8 switches of 10/0.15 um (MSP to OUTP, MSN to OUTN) on the common node COM. The switch that is on is saturated and cascodes the source, so the cell has no separate cascode device. All three devices have their n-well on VDD. The saturation margins of the source and the switch at the four extreme corners are in ``doc/sizing.rst``.
 
-The driver turns D into the two switch gates. GN is D through two inverters, and GP is D through a pass gate that is always on and one inverter, so both paths have two stages. In a run of the unit cell alone with VBP held, the 50 % points of GP and GN were within 5 ps of each other and the gates crossed between 0.82 V and 1.15 V at tt, ss -40 C and ff 125 C.
+The driver turns D into the two switch gates. GN is D through two inverters, and GP is D through a pass gate that is always on and one inverter, so both paths have two stages. In a transient of the unit cell alone with VBP held, run while the cell was drawn and not kept in the repository, the 50 % points of GP and GN were within 5 ps of each other and the gates crossed between 0.82 V and 1.15 V at tt, ss -40 C and ff 125 C. No committed bench measures this skew yet; the ``glitch`` bench measures its effect on OUTP.
 
 Reference
 ---------
@@ -57,11 +57,11 @@ The core is a Banba reference. The pnp Q1 (pnp_05v5, 3.4 um square) sits at node
 
    I = V_BE / R1 + dV_BE / R2
 
-with dV_BE = (kT/q) ln 8. Every resistor is a string of res_xhigh_po units of 1.41/5 um, about 7.4 kohm each at the typical corner. R1A has six units, R1B five and R2 sixteen. The ratio sets the temperature coefficient. The poly resistor falls by about 0.25 % per K and V_BE by about 0.28 % per K of its value, so only a small dV_BE term is needed, and the current is flattest between 40 C and 60 C with the kit's resistor temperature coefficient.
+with dV_BE = (kT/q) ln 8. Every resistor is a string of res_xhigh_po units of 1.41/5 um, about 7.4 kohm each at the typical corner. R1A has six units, R1B five and R2 sixteen. The ratio sets the temperature coefficient. The poly resistor falls by about 0.25 % per K (the tc1 of the kit's model card) and V_BE by about 0.28 % per K of its value (about 2 mV per K on 0.7 V, by hand), so only a small dV_BE term is needed. With the kit's resistor temperature coefficient the current is flattest between 40 C and 85 C, the neighbouring pair of the sizing report's sweep with the least change (``python -m kisquench.sizing`` on commit f1bfa8e).
 
 R1A is one unit longer than R1B on purpose. Below the current where the pnps conduct, A and B would otherwise both be I R1 and the amplifier would see no difference, so any offset could hold the core at a low current. With R1A longer, A stays above B there, and the loop drives the current up until Q1 conducts.
 
-The amplifier is a thick pMOS pair (MIA, MIB, 20/4 um) with ten resistor units of degeneration on each side and an nMOS mirror load. Its output OA drives MD, which sets the current of the bank's diode leg. The 60/20 um thick nMOS MK on OA gives the loop at least 52 degrees of phase margin at every corner, in AC runs of the loop broken at MD's gate that were made while sizing and not kept. Without MK and the degeneration the loop oscillated with a period of about 18 us.
+The amplifier is a thick pMOS pair (MIA, MIB, 20/4 um) with ten resistor units of degeneration on each side and an nMOS mirror load. Its output OA drives MD, which sets the current of the bank's diode leg. The 60/20 um thick nMOS MK on OA gives the loop at least 52 degrees of phase margin at every corner, in AC runs of the loop broken at MD's gate. Those runs were made while sizing and are not kept in the repository, so no committed bench checks the loop's stability yet. In a transient made while sizing, without MK and the degeneration, the loop oscillated with a period of about 18 us.
 
 Bank
 ~~~~
@@ -78,14 +78,14 @@ MS1 copies the bank current into SU against the long pull-down MS2. While the ba
 Copy into the 1.8 V domain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The five output legs feed 100 uA into node X. X is the gate of the twin MTW and of the sink MSK, two equal thick nMOS of 40/4 um. The sink's drain is VBP, which sits near 0.3 V at ss -40 C, so a plain mirror whose twin sits at V_DS = V_GS would copy 5 % to 16 % low. The native nMOS MCAS (nfet_05v0_nvt, 10/1 um) between X and the twin's drain Y instead holds Y at VBP. The small amplifier MCV/MCY with its thick pMOS pair compares Y with VBP and drives MCAS's gate, and MCC sets its dominant pole, for about 87 degrees of phase margin in the same kind of AC run. A native device is used because its gate must sit only a few hundred mV above Y, which the amplifier's output can reach at every corner.
+The five output legs feed 100 uA into node X. X is the gate of the twin MTW and of the sink MSK, two equal thick nMOS of 40/4 um. The sink's drain is VBP, which sits near 0.3 V at ss -40 C, so a plain mirror whose twin sits at V_DS = V_GS would copy 5 % to 16 % low. The native nMOS MCAS (nfet_05v0_nvt, 10/1 um) between X and the twin's drain Y instead holds Y at VBP. The small amplifier MCV/MCY with its thick pMOS pair compares Y with VBP and drives MCAS's gate, and MCC sets its dominant pole, for about 87 degrees of phase margin in the same kind of AC run, also not kept. A native device is used because its gate must sit only a few hundred mV above Y, which the amplifier's output can reach at every corner.
 
 What the simulator sees
 -----------------------
 
 ngspice ignores the kit's temperature coefficient of the res_xhigh_po body, whose model is a behavioural resistor. Sign-off therefore simulates every res_xhigh_po as if it did not change with temperature. With the kit's coefficient restored, the reference is flat within about 2.5 % from -40 C to 125 C. As sign-off sees it, the current rises by about 15 % at -40 C and falls by about 24 % at 125 C. ``doc/sizing.rst`` prints both for every corner. The rows on the summing output itself run at the typical corner, where the two agree.
 
-The sink runs at the edge of saturation at ss -40 C, where VBP is near 0.31 V. The sizing report gives its margin as +27 mV with the kit's resistor coefficient, and as -17 mV as sign-off sees it (-68 mV at the low resistor corner, where the current is highest). The copy still holds, because the twin's drain follows the sink's. A wider sink would leave MCAS without drain voltage at ff 125 C, where VBP rises to 0.93 V.
+The sink runs at the edge of saturation at ss -40 C, where VBP is near 0.31 V. The sizing report gives its margin as +27 mV with the kit's resistor coefficient, and as -17 mV as sign-off sees it (-68 mV at the low resistor corner, where the current is highest). The copy still holds, because the twin's drain follows the sink's. A wider sink would leave MCAS without drain voltage at ff 125 C, where VBP rises to 0.93 V in the same report.
 
 Results
 -------

@@ -1,13 +1,14 @@
 """Tests of the count-loss post script, on synthetic waveforms."""
 
 import importlib.util
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from postscripts import assert_fails, figures, garble_line
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "countloss.py"
@@ -66,10 +67,6 @@ def write_list(path, times):
 def run_script(waveform, arrivals):
     return subprocess.run([sys.executable, str(SCRIPT), "--waveform", str(waveform), "--arrivals", str(arrivals)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
-
-
-def figures(result):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
 
 
 def spaced(count, start=100e-9, interval=25e-9):
@@ -181,19 +178,6 @@ def clean_files(tmp_path):
     return write_waveform(tmp_path / "countloss.data", wave), arrivals, wave
 
 
-def garble_line(path, number, text):
-    lines = path.read_text().splitlines()
-    lines[number] = text
-    path.write_text("\n".join(lines) + "\n")
-
-
-def assert_fails(result):
-    print(f"countloss: exit {result.returncode}, {result.stderr.strip()}")
-    assert result.returncode != 0
-    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
-    assert not figures(result), result.stdout
-
-
 @pytest.mark.parametrize("fault", ["missing", "empty", "header", "short_row", "word", "blank_line", "nan",
                                    "no_onset", "no_fall", "no_return", "ends_early"])
 def test_broken_waveform_fails(tmp_path, fault):
@@ -223,7 +207,7 @@ def test_broken_waveform_fails(tmp_path, fault):
     elif fault == "ends_early":
         keep = wave["time"] < 180e-9
         write_waveform(waveform, {name: values[keep] for name, values in wave.items()})
-    assert_fails(run_script(waveform, arrivals))
+    assert_fails(run_script(waveform, arrivals), "countloss")
 
 
 @pytest.mark.parametrize("fault", ["missing", "empty", "no_comment", "word", "blank_line", "unit", "falling",
@@ -247,11 +231,11 @@ def test_broken_list_fails(tmp_path, fault):
         garble_line(arrivals, 3, "1.1e-07")
     elif fault == "one_arrival":
         write_list(arrivals, [100e-9])
-    assert_fails(run_script(waveform, arrivals))
+    assert_fails(run_script(waveform, arrivals), "countloss")
 
 
 def test_no_run_folder(tmp_path):
     print("countloss: SIGNOFF_DIR pointing at an empty folder")
     result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, capture_output=True, text=True, timeout=60,
                             env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
-    assert_fails(result)
+    assert_fails(result, "countloss")

@@ -257,6 +257,13 @@ def test_missing_or_garbled_netlist(tmp_path):
         summing_netlist.drawn_reference(garbled)
 
 
+def test_missing_summing_netlist_is_an_error(tmp_path, monkeypatch):
+    print("test_sizing_reference: reference sizing with no netlist")
+    monkeypatch.setattr(reference, "NETLIST", tmp_path / "absent.spice")
+    with pytest.raises(ngspice.SizingError, match="make build/netlist/summing.spice"):
+        reference.reference_sizing()
+
+
 def test_report_needs_the_main_report(tmp_path):
     print("test_sizing_reference: reference section with no report to add it to")
     with pytest.raises(ngspice.SizingError, match="absent.rst"):

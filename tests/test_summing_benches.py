@@ -2,7 +2,6 @@
 
 import filecmp
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +17,7 @@ GENERATOR = CASES / "make_summing_cases.py"
 sys.path.insert(0, str(BENCHES))
 import compliance
 import waveforms
+from postscripts import assert_fails, figures, garble_line
 
 SCRIPTS = {"mismatch": "mismatch_hand", "glitch": "glitch_hand", "compliance": "compliance_past"}
 
@@ -27,23 +27,12 @@ def run_script(name, waveform):
                           capture_output=True, text=True, timeout=60)
 
 
-def figures(result):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
-
-
 def measured(name, case):
     print(f"{name}: case {case}")
     result = run_script(name, CASES / f"{case}.data")
     print(result.stdout, end="")
     assert result.returncode == 0, result.stderr
     return figures(result)
-
-
-def assert_fails(result):
-    print(f"exit {result.returncode}, {result.stderr.strip()}")
-    assert result.returncode != 0
-    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
-    assert not figures(result), result.stdout
 
 
 # shared reader
@@ -122,7 +111,7 @@ def test_glitch_against_hand(case, hand):
 def test_glitch_least_step():
     assert measured("glitch", "glitch_step_50p1")["charge_fc"] == pytest.approx(4, abs=1e-3)
     print("glitch: case glitch_step_49p9")
-    assert_fails(run_script("glitch", CASES / "glitch_step_49p9.data"))
+    assert_fails(run_script("glitch", CASES / "glitch_step_49p9.data"), "glitch")
 
 
 # compliance
@@ -144,12 +133,6 @@ def test_compliance_exit_on_the_first_step():
 
 
 # missing or garbled files
-
-def garble_line(path, number, text):
-    lines = path.read_text().splitlines()
-    lines[number] = text
-    path.write_text("\n".join(lines) + "\n")
-
 
 @pytest.mark.parametrize("fault", ["missing", "empty", "header", "short_row", "word", "nan", "time_falls",
                                    "ends_early"])
@@ -175,7 +158,7 @@ def test_broken_waveform_fails(tmp_path, name, fault):
         garble_line(waveform, 8, " ".join(["1e-07"] + lines[8].split()[1:]))
     elif fault == "ends_early":
         waveform.write_text("\n".join(lines[:-3]) + "\n")
-    assert_fails(run_script(name, waveform))
+    assert_fails(run_script(name, waveform), name)
 
 
 @pytest.mark.parametrize("name, column, value", [("mismatch", 1, "9"), ("glitch", 1, "0"), ("compliance", 1, "0")],
@@ -189,7 +172,7 @@ def test_wrong_drive_fails(tmp_path, name, column, value):
         lines[number] = " ".join(fields)
     waveform = tmp_path / f"{name}.data"
     waveform.write_text("\n".join(lines) + "\n")
-    assert_fails(run_script(name, waveform))
+    assert_fails(run_script(name, waveform), name)
 
 
 @pytest.mark.parametrize("name", list(SCRIPTS))
@@ -197,4 +180,4 @@ def test_no_run_folder(tmp_path, name):
     print(f"{name}: SIGNOFF_DIR pointing at an empty folder")
     result = subprocess.run([sys.executable, str(BENCHES / f"{name}.py")], cwd=ROOT, capture_output=True, text=True,
                             timeout=60, env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
-    assert_fails(result)
+    assert_fails(result, name)

@@ -163,7 +163,9 @@ def symbol(name, left, right):
             lines.append(f"L 4 {x} {y} {60 * side} {y} {{}}")
             just = 0 if side < 0 else 1
             lines.append(f"T {{{pin}}} {55 * side} {y - 7} 0 {just} 0.2 0.2 {{}}")
-    lines += ["T {@symname} -40 " + str(half - 15) + " 0 0 0.25 0.25 {}", f"T {{@name}} -55 {-half - 20} 0 0 0.25 0.25 {{}}"]
+    lines += [f"T {{@symname}} -40 {half - 15} 0 0 0.25 0.25 {{}}",
+              f"T {{@name}} -55 {-half - 20} 0 0 0.25 0.25 {{}}",
+              f"T {{{NOTE}}} -60 {half + 10} 0 0 0.15 0.15 {{}}"]
     return "\n".join(lines) + "\n"
 
 

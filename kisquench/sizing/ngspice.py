@@ -41,6 +41,9 @@ CORNERS = (
 )
 TYPICAL = Corner("tt", "tt", 27, 1.8, 3.3)
 ALL_CORNERS = CORNERS + (TYPICAL,)
+TT_COLD = Corner("tt_cold", "tt", -40, 1.8, 3.3)
+TT_HOT = Corner("tt_hot", "tt", 125, 1.8, 3.3)
+SEVEN_CORNERS = (TYPICAL, TT_COLD, TT_HOT) + CORNERS
 
 
 def corner_named(name):
@@ -146,6 +149,13 @@ def model_library():
     if not kit.model_lib.is_file():
         raise SizingError(f"model file {kit.model_lib} is missing")
     return kit.model_lib
+
+
+def netlist_key(path, target):
+    """Model library and time stamp of a drawn netlist, the key of a cached sizing of that netlist."""
+    if not path.is_file():
+        raise SizingError(f"the netlist {path} is missing, run make {target}")
+    return str(model_library()), path.stat().st_mtime_ns
 
 
 # Run ngspice as sign-off does. The kit's combined library with the hsa compatibility mode moves

@@ -6,13 +6,10 @@ from functools import lru_cache
 
 from kisquench import netlist
 
-from .ngspice import (CORNERS, FINGER_MAX, ROOT, TYPICAL, Corner, Mos, SizingError, check_margin, control,
-                      drawn_mos, header, model_library, run_all, run_ngspice, tag, worst)
+from .ngspice import (CORNERS, FINGER_MAX, ROOT, SEVEN_CORNERS, TYPICAL, Corner, Mos, SizingError, check_margin,
+                      control, drawn_mos, header, model_library, netlist_key, run_all, run_ngspice, tag, worst)
 
 NETLIST = ROOT / "build" / "netlist" / "pixel.spice"
-TT_COLD = Corner("tt_cold", "tt", -40, 1.8, 3.3)
-TT_HOT = Corner("tt_hot", "tt", 125, 1.8, 3.3)
-SEVEN_CORNERS = (TYPICAL, TT_COLD, TT_HOT) + CORNERS
 
 # diode and budgets
 VBRK = 1.5
@@ -351,9 +348,7 @@ class PixelSizing:
 
 def pixel_sizing():
     """Checks of the drawn pixel, from the netlist that make builds from the schematic."""
-    if not NETLIST.is_file():
-        raise SizingError(f"the pixel netlist {NETLIST} is missing, run make build/netlist/pixel.spice")
-    return _pixel_sizing(str(model_library()), NETLIST.stat().st_mtime_ns)
+    return _pixel_sizing(*netlist_key(NETLIST, "build/netlist/pixel.spice"))
 
 
 @lru_cache(maxsize=None)

@@ -6,9 +6,8 @@ from functools import lru_cache
 from pathlib import Path
 
 from .kitmodels import PREFIX, RESISTORS, model_lines, patched_models
-from .ngspice import (CORNERS, TYPICAL, Corner, SizingError, check_margin, control, model_library, run_all,
-                      run_ngspice, tag, worst)
-from .pixel import SEVEN_CORNERS
+from .ngspice import (CORNERS, SEVEN_CORNERS, TYPICAL, Corner, SizingError, check_margin, control, model_library,
+                      netlist_key, run_all, run_ngspice, tag, worst)
 from .summing_netlist import NETLIST, PORTS, UNITS, Drawn, drawn_reference
 from .unit import predict_unit_current
 
@@ -239,9 +238,7 @@ class ReferenceSizing:
 
 def reference_sizing():
     """Reference current, resistors and copy of the drawn summing output."""
-    if not NETLIST.is_file():
-        raise SizingError(f"the summing netlist {NETLIST} is missing, run make build/netlist/summing.spice")
-    return _reference_sizing(str(model_library()), NETLIST.stat().st_mtime_ns)
+    return _reference_sizing(*netlist_key(NETLIST, "build/netlist/summing.spice"))
 
 
 @lru_cache(maxsize=None)

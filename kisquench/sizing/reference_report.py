@@ -1,8 +1,7 @@
 """Sizing report of the summing reference."""
 
 from .kitmodels import RESISTORS
-from .ngspice import REPORT, TYPICAL, SizingError, verdict
-from .pixel import SEVEN_CORNERS
+from .ngspice import REPORT, SEVEN_CORNERS, TYPICAL, SizingError, verdict
 from .reference import (COPY_LIMIT, LOAD, RAMP, RIPPLE_LIMIT, SETTLE_LIMIT, STOP, TEMPERATURES, UNIT_TEMPERATURES,
                         UNIT_VOLTAGE, WINDOW, copy_margin, flattest, least_margin, sections, spread, worst_copy)
 from .report import table, volts
