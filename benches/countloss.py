@@ -14,8 +14,10 @@ import waveforms  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 ARRIVALS = ROOT / "tests" / "cases" / "arrivals_50mcps_seed1.txt"
 WAVEFORM = "countloss.data"
-COLUMNS = ["time", "v(pulse)", "v(cath)", "v(on)", "v(vbrk_ref)", "v(vdd)"]
+COLUMNS = ["time", "v(pulse)", "v(cath)", "v(on)", "v(vbrk_ref)", "v(vdd)", "v(xdut.mr_gate)", "v(vddh)"]
 ONSET_LEVEL = 0.5
+# MR is off below the source-gate voltage at which the switch_overlap row counts it as on.
+MR_ON_LEVEL = 0.5
 
 
 class Parser(argparse.ArgumentParser):
@@ -94,6 +96,57 @@ def dead_time(time, on, cathode, vbrk):
     return crossing_time(time, cathode, vbrk, fall + returns[0]) - onset
 
 
+def onset_times(time, on):
+    """Times at which v(on) rises through ONSET_LEVEL."""
+    return crossing_time(time, on, ONSET_LEVEL, rising_edges(on, ONSET_LEVEL))
+
+
+def recharge_times(time, cathode, vbrk):
+    """Times at which the cathode rises through vbrk."""
+    margin = np.asarray(cathode) - vbrk
+    return crossing_time(time, margin, 0.0, rising_edges(margin, 0.0))
+
+
+def mr_off_time(time, source_gate, start):
+    """First time from start on at which MR's source-gate voltage is below MR_ON_LEVEL."""
+    if np.interp(start, time, source_gate) < MR_ON_LEVEL:
+        return start
+    first = np.searchsorted(time, start, side="right")
+    below = np.flatnonzero(source_gate[first:] < MR_ON_LEVEL)
+    if not len(below):
+        raise ValueError(f"MR never turns off after the recharge at {start * 1e9:.3f} ns "
+                         f"(v(vddh) - v(xdut.mr_gate) stays at or above {MR_ON_LEVEL} V)")
+    return crossing_time(time, source_gate, MR_ON_LEVEL, first + below[0])
+
+
+def reset_budget(time, on, cathode, vbrk, source_gate, tau):
+    """Return the reset windows and P - tau of every onset that falls inside one.
+
+    A window runs from the cathode rising through vbrk after an onset to MR turning off. P runs
+    from an onset to the cathode next rising through vbrk.
+    """
+    time, source_gate = np.asarray(time), np.asarray(source_gate)
+    onsets = onset_times(time, np.asarray(on))
+    recharges = recharge_times(time, cathode, vbrk)
+    if not len(onsets):
+        raise ValueError(f"the waveform holds no avalanche onset (v(on) never rises through {ONSET_LEVEL} V)")
+
+    # pair every onset with the recharge that follows it
+    following = np.searchsorted(recharges, onsets, side="right")
+    if following[-1] == len(recharges):
+        raise ValueError(f"the cathode never rises through vbrk after the onset at {onsets[-1] * 1e9:.3f} ns")
+
+    # time each reset phase
+    # Take each recharge once, because v(on) can rise twice before the cathode falls below vbrk.
+    openings = recharges[np.unique(following)]
+    closings = np.array([mr_off_time(time, source_gate, opening) for opening in openings])
+
+    # find the onsets inside a window
+    inside = np.array([np.any((openings <= onset) & (onset < closings)) for onset in onsets])
+    extras = recharges[following[inside]] - onsets[inside] - tau
+    return closings - openings, extras
+
+
 def counted_by_rule(times, tau):
     """Arrivals that a non-paralysable counter with dead time tau counts."""
     times = np.asarray(times, dtype=float)
@@ -118,14 +171,24 @@ def model_rate(rate, tau):
     return rate / (1 + rate * tau)
 
 
+def mean_rate(times):
+    """Mean rate N of an arrival list, over the span from its first arrival to its last."""
+    return (len(times) - 1) / (times[-1] - times[0])
+
+
 def model_error_pct(times, counted, tau):
     """Counted rate against N / (1 + N tau), N being the list's mean rate."""
     # Both rates run over the span from the first arrival to the last. The first arrival opens
     # the span, so neither rate counts it, and a counter with no dead time reads exactly N.
     span = times[-1] - times[0]
-    rate = (len(times) - 1) / span
+    rate = mean_rate(times)
     counted_rate = (counted - 1) / span
     return abs(counted_rate - model_rate(rate, tau)) / model_rate(rate, tau) * 100
+
+
+def loss_estimate_pct(times, windows, extras):
+    """Loss to in-reset arrivals, N^2 times the mean window times the mean extra blindness."""
+    return mean_rate(times) ** 2 * np.mean(windows) * np.mean(extras) * 100
 
 
 def main(arguments=None):
@@ -152,6 +215,10 @@ def main(arguments=None):
         tau = dead_time(time, wave["v(on)"], wave["v(cath)"], wave["v(vbrk_ref)"])
         counted = count_edges(wave["v(pulse)"], wave["v(vdd)"] / 2)
         expected = counted_by_rule(times, tau)
+
+        # time the reset windows and the in-reset arrivals
+        source_gate = wave["v(vddh)"] - wave["v(xdut.mr_gate)"]
+        windows, extras = reset_budget(time, wave["v(on)"], wave["v(cath)"], wave["v(vbrk_ref)"], source_gate, tau)
     except ValueError as error:
         sys.exit(f"countloss: {error}")
 
@@ -160,6 +227,16 @@ def main(arguments=None):
     print(f"counted = {counted}")
     print(f"expected = {expected}")
     print(f"model_error_pct = {model_error_pct(times, counted, tau):.4g}")
+    print(f"countloss: {len(windows)} reset phases timed")
+    print(f"window_ns = {np.mean(windows) * 1e9:.5g}")
+    print(f"window_max_ns = {np.max(windows) * 1e9:.5g}")
+    print(f"in_reset = {len(extras)}")
+    if not len(extras):
+        print("countloss: no onset falls inside a reset window")
+        return
+    print(f"extra_ns = {np.mean(extras) * 1e9:.5g}")
+    print(f"extra_max_ns = {np.max(extras) * 1e9:.5g}")
+    print(f"loss_estimate_pct = {loss_estimate_pct(times, windows, extras):.4g}")
 
 
 if __name__ == "__main__":

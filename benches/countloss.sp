@@ -17,7 +17,7 @@ cpulse pulse 0 50f
 
 * save only what the post script reads
 * ngspice holds every saved vector of the 4.3 us run in memory.
-.save v(pulse) v(cath) v(on) v(vbrk_ref) v(vdd)
+.save v(pulse) v(cath) v(on) v(vbrk_ref) v(vdd) v(xdut.mr_gate) v(vddh)
 
 * stop 12 ns after the last arrival at 4297.724 ns, so that its cycle ends inside the run
 * Use Gear integration, because the trapezoidal rule stopped at tt with a time step too small
@@ -34,6 +34,6 @@ run
 
 * write the waveforms next to run.log
 * ngspice starts in the run's own folder, so a bare file name lands there.
-wrdata countloss.data v(pulse) v(cath) v(on) v(vbrk_ref) v(vdd)
+wrdata countloss.data v(pulse) v(cath) v(on) v(vbrk_ref) v(vdd) v(xdut.mr_gate) v(vddh)
 .endc
 .end
