@@ -54,8 +54,10 @@ alterparam order=1
 reset
 run
 
-* read the VDDH draw 100 ns after the arrival
-meas tran vddh_draw find i(vddh) at=3.1u
+* read the VDDH draw 1 us after the arrival
+* The keeper takes the cathode back through the sense's trip region in about 0.7 us, where the
+* sense draws its own crossing current, so the draw is read once the cathode is re-armed.
+meas tran vddh_draw find i(vddh) at=4u
 let vddh_first_ua = -vddh_draw * 1e6
 print vddh_first_ua
 .endc
