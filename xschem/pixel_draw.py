@@ -39,9 +39,9 @@ def inverter(prefix, out, net, wn, wp):
 def cathode_devices():
     return [
         mos("MG", THICK_N, "CATH", "MG_GATE", "VSS", "VSS", 4, 0.5),
-        mos("MR", THICK_P, "CATH", "MR_GATE", "VDDH", "VDDH", 10, 0.5, 2),
-        mos("MKEEP", THICK_P, "CATH", "VSS", "VDDH", "VDDH", 0.42, 20),
-        mos("MSP", THICK_P, "SH", "CATH", "VDDH", "VDDH", 8, 0.5),
+        mos("MR", THICK_P, "CATH", "MR_GATE", "VDDH", "VDDH", 10, 0.5, 4),
+        mos("MKEEP", THICK_P, "CATH", "VSS", "VDDH", "VDDH", 0.42, 10),
+        mos("MSP", THICK_P, "SH", "CATH", "VDDH", "VDDH", 8, 0.5, 2),
         mos("MSN", THICK_N, "SH", "CATH", "VSS", "VSS", 0.42, 0.5),
         mos("MCHP", THICK_P, "CHI", "SH", "VDD", "VDD", 2, 0.5),
         mos("MCHN", THICK_N, "CHI", "SH", "VSS", "VSS", 1, 0.5),
@@ -83,8 +83,8 @@ def switch_drive_devices():
         mos("MG1P", THIN_P, "GB", "D", "G2", "VDD", 2, 0.15),
         mos("MG2P", THIN_P, "GB", "RB", "G2", "VDD", 2, 0.15),
     ] + inverter("MGD", "MG_GATE", "GB", 2, 4) + gate("O", "RON", ["MG_GATE", "RB", "ENB"], 0.5, 2, series="p") + [
-        mos("MOPD", THICK_N, "LSO", "VDDH", "VSS", "VSS", 0.42, 20),
-        mos("MOPU", THICK_P, "LSOB", "VDD", "VDDH", "VDDH", 0.42, 20),
+        mos("MOPD", THICK_N, "LSO", "VDDH", "VSS", "VSS", 0.42, 5),
+        mos("MOPU", THICK_P, "LSOB", "VDD", "VDDH", "VDDH", 0.42, 2),
         mos("MDRP", THICK_P, "MR_GATE", "LSO", "VDDH", "VDDH", 0.42, 0.5),
         mos("MDRN", THICK_N, "MR_GATE", "LSO", "VSS", "VSS", 2, 0.5),
         mos("MRP", THICK_P, "MRX", "MR_GATE", "VDDH", "VDDH", 2, 0.5),
@@ -98,11 +98,10 @@ def timer_devices():
     """Hold monostable on HC and reset timer on RT."""
     return [
         mos("MHP", THIN_P, "HC", "MG_GATE", "VDD", "VDD", 1, 0.15),
-        mos("MHCAP", THIN_N, "VSS", "HC", "VSS", "VSS", 2.2, 2.2),
+        mos("MHCAP", THIN_N, "VSS", "HC", "VSS", "VSS", 3.2, 3.2),
         mos("MHQ", THIN_N, "HC", "VQ", "HQS", "VSS", 2, 0.15),
         mos("MHD", THIN_N, "HQS", "VDD", "HSW", "VSS", 0.84, 1),
-        mos("MHF1", THICK_N, "HC", "VDD", "HF1", "VSS", 0.42, 20),
-        mos("MHF2", THICK_N, "HF1", "VDD", "HSW", "VSS", 0.42, 20),
+        mos("MHF", THICK_N, "HC", "VDD", "HSW", "VSS", 0.42, 20),
         mos("MHS", THIN_N, "HSW", "MG_GATE", "VSS", "VSS", 1, 0.15),
         mos("MTF", THICK_P, "TM", "SH", "VDD", "VDD", 0.42, 0.5),
         mos("MTL", THICK_P, "TM", "VSS", "VDD", "VDD", 0.42, 1.5),
