@@ -41,7 +41,7 @@ def cathode_devices():
         mos("MG", THICK_N, "CATH", "MG_GATE", "VSS", "VSS", 4, 0.5),
         mos("MR", THICK_P, "CATH", "MR_GATE", "VDDH", "VDDH", 10, 0.5, 4),
         mos("MKEEP", THICK_P, "CATH", "VSS", "VDDH", "VDDH", 0.42, 10),
-        mos("MSP", THICK_P, "SH", "CATH", "VDDH", "VDDH", 8, 0.5, 2),
+        mos("MSP", THICK_P, "SH", "CATH", "VDDH", "VDDH", 8, 0.5, 4),
         mos("MSN", THICK_N, "SH", "CATH", "VSS", "VSS", 0.42, 0.5),
         mos("MCHP", THICK_P, "CHI", "SH", "VDD", "VDD", 2, 0.5),
         mos("MCHN", THICK_N, "CHI", "SH", "VSS", "VSS", 1, 0.5),
@@ -89,7 +89,7 @@ def switch_drive_devices():
         mos("MDRN", THICK_N, "MR_GATE", "LSO", "VSS", "VSS", 2, 0.5),
         mos("MRP", THICK_P, "MRX", "MR_GATE", "VDDH", "VDDH", 2, 0.5),
         mos("MRN", THICK_N, "MRX", "VDD", "VSS", "VSS", 0.42, 0.5),
-        mos("MD2P", THICK_P, "MROFF", "MRX", "VDD", "VDD", 3, 0.5),
+        mos("MD2P", THICK_P, "MROFF", "MRX", "VDD", "VDD", 3, 0.5, 2),
         mos("MD2N", THICK_N, "MROFF", "MRX", "VSS", "VSS", 2, 0.5),
     ]
 
@@ -98,10 +98,10 @@ def timer_devices():
     """Hold monostable on HC and reset timer on RT."""
     return [
         mos("MHP", THIN_P, "HC", "MG_GATE", "VDD", "VDD", 1, 0.15),
-        mos("MHCAP", THIN_N, "VSS", "HC", "VSS", "VSS", 3.2, 3.2),
-        mos("MHQ", THIN_N, "HC", "VQ", "HQS", "VSS", 2, 0.15),
-        mos("MHD", THIN_N, "HQS", "VDD", "HSW", "VSS", 0.84, 1),
-        mos("MHF", THICK_N, "HC", "VDD", "HSW", "VSS", 0.42, 20),
+        mos("MHCAP", THIN_N, "VSS", "HC", "VSS", "VSS", 4.7, 4.7),
+        mos("MHQ", THIN_N, "HC", "VQ", "HQS", "VSS", 4, 0.15),
+        mos("MHD", THIN_N, "HQS", "VDD", "HSW", "VSS", 1.7, 1),
+        mos("MHF", THICK_N, "HC", "VDD", "HSW", "VSS", 0.42, 10),
         mos("MHS", THIN_N, "HSW", "MG_GATE", "VSS", "VSS", 1, 0.15),
         mos("MTF", THICK_P, "TM", "SH", "VDD", "VDD", 0.42, 0.5),
         mos("MTL", THICK_P, "TM", "VSS", "VDD", "VDD", 0.42, 1.5),

@@ -4,31 +4,30 @@ from .. import netlist
 from ..placer import Floorplan
 from ..primitives import main
 
-# logic gates in signal order, each nMOS under its pMOS partner: hold, reset latch, timer, dead latch,
-# MG driver, reset request and the shifter's input inverter
-LOGIC_N = ["XMHCAP", "XMHQ", "XMHD", "XMHS", "XMR1N", "XMR2N", "XMR3N", "XMQ1N", "XMQ2N", "XMENN",
-           "XMTCAP", "XMTN", "XMXN", "XMB3N", "XMB2N", "XMB1N", "XMPON", "XMA4N", "XMA3N", "XMA2N", "XMA1N",
-           "XMG4N", "XMG3N", "XMG2N", "XMG1N", "XMMGDN", "XMO1N", "XMO2N", "XMO3N", "XLS_XM2"]
-LOGIC_P = ["XMHP", "XMR1P", "XMR2P", "XMR3P", "XMQ1P", "XMQ2P", "XMENP",
-           "XMTS", "XMXP", "XMB3P", "XMB2P", "XMB1P", "XMPOP", "XMA4P", "XMA3P", "XMA2P", "XMA1P",
-           "XMG4P", "XMG3P", "XMG2P", "XMG1P", "XMMGDP", "XMO1P", "XMO2P", "XMO3P", "XLS_XM1"]
+# logic gates in signal order, each nMOS under its pMOS partner: the shifter's input inverter, reset
+# request, MG driver, dead latch, PULSE, reset latch, reset timer and the hold switch
+GATES = [("XLS_XM2", "XLS_XM1"), ("XMO1N", "XMO1P"), ("XMO2N", "XMO2P"), ("XMO3N", "XMO3P"),
+         ("XMMGDN", "XMMGDP"), ("XMG1N", "XMG1P"), ("XMG2N", "XMG2P"), ("XMG3N", "XMG3P"), ("XMG4N", "XMG4P"),
+         ("XMA1N", "XMA1P"), ("XMA2N", "XMA2P"), ("XMA3N", "XMA3P"), ("XMA4N", "XMA4P"), ("XMPON", "XMPOP"),
+         ("XMB1N", "XMB1P"), ("XMB2N", "XMB2P"), ("XMB3N", "XMB3P"), ("XMQ1N", "XMQ1P"), ("XMQ2N", "XMQ2P"),
+         ("XMR3N", "XMR3P"), ("XMR2N", "XMR2P"), ("XMR1N", "XMR1P"), ("XMENN", "XMENP"),
+         ("XMXN", "XMXP"), ("XMTN", "XMTS"), ("XMHS", "XMHP")]
+LOGIC_N = [[n for n, _ in GATES] + ["XMTCAP"]]
+LOGIC_P = [[p for _, p in GATES]]
 
-# The cathode's switches face each other across the channel between the two thick rows.
-THICK_N_ROW = [["XMHF", "XMRN", "XMD2N", "XMCHN", "XMSN", "XMG", "XMDRN", "XLS_XM3", "XLS_XM4", "XMOPD"]]
-THICK_P_ROW = [["XMTL", "XMTF", "XMD2P", "XMCHP"],
-               ["XMKEEP", "XMRP", "XMSP", "XMR", "XMDRP", "XLS_XM5", "XLS_XM6", "XMOPU"]]
-
-
-def floorplan():
-    """Return the pixel's rows, bottom first, and the pairs of rows to align."""
-    return [[LOGIC_N], [LOGIC_P], THICK_N_ROW, THICK_P_ROW], [(0, 1)]
+# The cathode's switches face each other across the channel between the two thick rows, and the
+# hold capacitor with its VQ branch sits beside the p+ ring, above the hold switch.
+THICK_N = [["XLS_XM3", "XLS_XM4", "XMOPD", "XMDRN", "XMG", "XMSN", "XMCHN", "XMD2N", "XMRN", "XMHF"],
+           ["XMHD", "XMHQ", "XMHCAP"]]
+THICK_P = [["XMOPU", "XLS_XM5", "XLS_XM6", "XMDRP", "XMRP", "XMSP", "XMR", "XMKEEP"],
+           ["XMD2P", "XMCHP", "XMTF", "XMTL"]]
+ROWS = [LOGIC_N, LOGIC_P, THICK_N, THICK_P]
 
 
 def build(schematic, gds):
     """Lay out the flattened pixel of schematic into gds."""
     subckt = netlist.read(schematic, "pixel", flat=True)
-    rows, aligned = floorplan()
-    plan = Floorplan(subckt, rows, labels=["MG_GATE", "MR_GATE"], aligned=aligned)
+    plan = Floorplan(subckt, ROWS, labels=["MG_GATE", "MR_GATE"], aligned=[(0, 1)])
     plan.build(gds)
     print(f"pixel: {plan.area_um2:.1f} um2")
     return plan
