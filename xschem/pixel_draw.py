@@ -55,9 +55,9 @@ def dead_latch_devices():
         mos("MA2N", THIN_N, "D", "PULSE", "A0", "VSS", 1, 0.15),
         mos("MA3N", THIN_N, "D", "R", "A0", "VSS", 1, 0.15),
         mos("MA4N", THIN_N, "A0", "DB", "VSS", "VSS", 1, 0.15),
-        mos("MA3P", THIN_P, "A2", "R", "VDD", "VDD", 3, 0.15),
-        mos("MA2P", THIN_P, "A1", "PULSE", "A2", "VDD", 3, 0.15),
-        mos("MA1P", THIN_P, "D", "CHI", "A1", "VDD", 3, 0.15),
+        mos("MA3P", THIN_P, "A2", "R", "VDD", "VDD", 4, 0.15),
+        mos("MA2P", THIN_P, "A1", "PULSE", "A2", "VDD", 4, 0.15),
+        mos("MA1P", THIN_P, "D", "CHI", "A1", "VDD", 4, 0.15),
         mos("MA4P", THIN_P, "D", "DB", "VDD", "VDD", 1, 0.15),
     ]
     devices += gate("B", "DB", ["D", "ENABLE", "RTXB"], 1, 1)
@@ -67,7 +67,9 @@ def dead_latch_devices():
 
 def reset_latch_devices():
     """R = NAND(HC, ENABLE, RB), RB = NAND(R, RTXB)."""
-    return gate("R", "R", ["HC", "ENABLE", "RB"], 1, 1) + gate("Q", "RB", ["R", "RTXB"], 1, 1) + \
+    latch = gate("R", "R", ["HC", "ENABLE", "RB"], 1, 1)
+    latch[3] = mos("MR1P", THIN_P, "R", "HC", "VDD", "VDD", 2, 0.15)
+    return latch + gate("Q", "RB", ["R", "RTXB"], 1, 1) + \
         inverter("EN", "ENB", "ENABLE", 0.5, 1)
 
 
@@ -82,10 +84,10 @@ def switch_drive_devices():
         mos("MG3P", THIN_P, "G2", "ENB", "VDD", "VDD", 2, 0.15),
         mos("MG1P", THIN_P, "GB", "D", "G2", "VDD", 2, 0.15),
         mos("MG2P", THIN_P, "GB", "RB", "G2", "VDD", 2, 0.15),
-    ] + inverter("MGD", "MG_GATE", "GB", 2, 4) + gate("O", "RON", ["MG_GATE", "RB", "ENB"], 0.5, 2, series="p") + [
+    ] + inverter("MGD", "MG_GATE", "GB", 2, 4) + gate("O", "RON", ["MG_GATE", "RB", "ENB"], 0.5, 3, series="p") + [
         mos("MOPD", THICK_N, "LSO", "VDDH", "VSS", "VSS", 0.42, 5),
         mos("MOPU", THICK_P, "LSOB", "VDD", "VDDH", "VDDH", 0.42, 2),
-        mos("MDRP", THICK_P, "MR_GATE", "LSO", "VDDH", "VDDH", 0.42, 0.5),
+        mos("MDRP", THICK_P, "MR_GATE", "LSO", "VDDH", "VDDH", 0.7, 0.5),
         mos("MDRN", THICK_N, "MR_GATE", "LSO", "VSS", "VSS", 2, 0.5),
         mos("MRP", THICK_P, "MRX", "MR_GATE", "VDDH", "VDDH", 2, 0.5),
         mos("MRN", THICK_N, "MRX", "VDD", "VSS", "VSS", 0.42, 0.5),
@@ -99,12 +101,12 @@ def timer_devices():
     return [
         mos("MHP", THIN_P, "HC", "MG_GATE", "VDD", "VDD", 1, 0.15),
         mos("MHCAP", THIN_N, "VSS", "HC", "VSS", "VSS", 4.7, 4.7),
-        mos("MHQ", THIN_N, "HC", "VQ", "HQS", "VSS", 4, 0.15),
-        mos("MHD", THIN_N, "HQS", "VDD", "HSW", "VSS", 1.7, 1),
+        mos("MHQ", THIN_N, "HC", "VQ", "HQS", "VSS", 6, 0.15),
+        mos("MHD", THIN_N, "HQS", "VDD", "HSW", "VSS", 2.6, 1),
         mos("MHF", THICK_N, "HC", "VDD", "HSW", "VSS", 0.42, 10),
         mos("MHS", THIN_N, "HSW", "MG_GATE", "VSS", "VSS", 1, 0.15),
-        mos("MTF", THICK_P, "TM", "SH", "VDD", "VDD", 0.42, 0.5),
-        mos("MTL", THICK_P, "TM", "VSS", "VDD", "VDD", 0.42, 1.5),
+        mos("MTF", THICK_P, "TM", "SH", "VDD", "VDD", 1.5, 0.5),
+        mos("MTL", THICK_P, "TM", "VSS", "VDD", "VDD", 0.42, 0.8),
         mos("MTS", THIN_P, "RT", "MROFF", "TM", "VDD", 1, 0.15),
         mos("MTN", THIN_N, "RT", "MROFF", "VSS", "VSS", 0.5, 0.15),
         mos("MTCAP", THIN_N, "VSS", "RT", "VSS", "VSS", 1, 1),
