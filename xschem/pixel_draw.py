@@ -87,7 +87,7 @@ def switch_drive_devices():
     ] + inverter("MGD", "MG_GATE", "GB", 2, 4) + gate("O", "RON", ["MG_GATE", "RB", "ENB"], 0.5, 3, series="p") + [
         mos("MOPD", THICK_N, "LSO", "VDDH", "VSS", "VSS", 0.42, 5),
         mos("MOPU", THICK_P, "LSOB", "VDD", "VDDH", "VDDH", 0.42, 2),
-        mos("MDRP", THICK_P, "MR_GATE", "LSO", "VDDH", "VDDH", 0.7, 0.5),
+        mos("MDRP", THICK_P, "MR_GATE", "LSO", "VDDH", "VDDH", 0.55, 0.5),
         mos("MDRN", THICK_N, "MR_GATE", "LSO", "VSS", "VSS", 2, 0.5),
         mos("MRP", THICK_P, "MRX", "MR_GATE", "VDDH", "VDDH", 2, 0.5),
         mos("MRN", THICK_N, "MRX", "VDD", "VSS", "VSS", 0.42, 0.5),
