@@ -14,7 +14,7 @@ NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard kisquench/*.py kisquench/primitives/__init__.py)
 
-.PHONY: all netlists layouts check-rings signoff test pytest sizing clean
+.PHONY: all netlists layouts check-rings signoff test pytest sizing study-rc clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -75,6 +75,11 @@ test: pytest check-rings signoff
 
 sizing: build/netlist/pixel.spice build/netlist/summing.spice
 	$(PYTHON) -m kisquench.sizing
+
+# run the pixel's rows on its R/C netlist at ss_cold and ss_hot, outside CI
+study-rc: netlists layouts
+	signoff sim signoff/kisquench.toml quench vq enable idle countloss powerup --corner ss_cold,ss_hot \
+	  -D pixel_parasitics=rc --out build/study/pixel-rc
 
 clean:
 	rm -rf build

@@ -34,7 +34,7 @@ benable enable_drive 0 V = {vdd} * v(plan) * ((v(dropped) > 0.5 && v(timer) < 1)
 renable enable_drive enable 100
 cenable enable 0 100f
 
-* Steps of at most 50 ps agreed with a 5 ps run at ss_hot within 1 % on every figure.
+* Steps of at most 50 ps agreed with a 5 ps run of the extracted pixel at ss_hot within 1 % on every figure.
 .tran 50p 420n
 
 .control
