@@ -111,3 +111,202 @@ Layout
      - one n+ ring on VDDH with the VDDH-alone pull-up, the shifter's pull-ups, MR's driver pull-up, the read-back pMOS, the sense pMOS, MR and the keeper, and beside it the n+ ring on VDD
 
 MG and the sense nMOS in row 2 face MR, the sense pMOS and the keeper in row 3 across one channel, so the cathode stays in that channel. MG's and MR's gate nets are labelled ``MG_GATE`` and ``MR_GATE`` in the top cell for the ``enable`` bench, and ``make check-rings`` checks the pixel's three rings.
+
+Sign-off on the layout
+----------------------
+
+The figures below come from ``make signoff`` on commit b72bd5d, on the netlist that Magic extracts from the layout with capacitance only, at the seven sign-off corners and at vbrk 0.5 V and 1.5 V where the row asks for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - extracted, worst
+     - where
+     - margin
+   * - quench_delay
+     - at most 2 ns
+     - 1.611 ns
+     - ss_cold, vbrk 1.5 V
+     - 19 %
+   * - deadtime_min
+     - at most 10 ns
+     - 6.804 ns
+     - ss_hot, vbrk 1.5 V
+     - 32 %
+   * - deadtime_max
+     - at least 50 ns
+     - 61.83 ns (183.3 ns at most)
+     - ff_cold, vbrk 0.5 V
+     - 24 %
+   * - single_pulse
+     - exactly 1 edge
+     - 1 edge
+     - every corner
+     -
+   * - recovery
+     - at most 20 ns
+     - 13.86 ns
+     - ss_hot, vbrk 0.5 V
+     - 31 %
+   * - idle_droop
+     - at most 1 % of V_EX
+     - 0.033 %
+     - ff_hot
+     -
+   * - switch_overlap
+     - 0 ns
+     - 0 ns
+     - every corner
+     -
+   * - disabled_pulses
+     - 0
+     - 0
+     - every corner
+     -
+   * - enable_rearm
+     - at most 20 ns
+     - 3.32 ns
+     - ss_hot
+     - 83 %
+   * - count_loss
+     - at most 5 %
+     - 2.37 %
+     - tt_hot
+     - 53 %
+   * - vdd_first_current
+     - at most 1 uA
+     - 0.092 uA
+     - ss_cold
+     -
+   * - vddh_first_current
+     - at most 10 uA
+     - 0.0081 uA
+     - ff_hot
+     -
+   * - kickback (stretch)
+     - at most 50 mV
+     - 45.6 mV
+     - ff_cold, vbrk 0.5 V
+     -
+   * - count_model (stretch)
+     - at most 10 %
+     - 1.87 %
+     - ff_cold
+     -
+   * - pixel_area (stretch)
+     - at most 1000 um2
+     - 1995 um2, missed
+     - drawn
+     -
+
+The crossed rows hold at their corners: ``quench_delay`` 1.03 ns (ss_cold, VDDH 3.6 V) and 0.91 ns (ff_cold, VDDH 3.0 V), ``deadtime_min`` 6.16 ns and 4.47 ns, ``switch_overlap`` 0 ns and 0 ns, ``enable_rearm`` 2.96 ns and 2.38 ns.
+
+``vddh_first_ua`` is read 1 us after the arrival, once the keeper has re-armed the cathode, so it is the leakage of a re-armed pixel. MR latching the avalanche from VDDH alone would draw about 1 mA there.
+
+The count-loss budget from the same runs is below. W runs from the cathode passing vbrk on its recharge to MR's source-gate voltage falling below 0.5 V, and P - tau is the extra blindness of an arrival inside W. The estimate N^2 W (P - tau) counts lost arrivals only, so it runs above the measured error, because the rule also loses some of the arrivals that follow a recovery cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - error_pct
+     - tau (ns)
+     - W mean / max (ns)
+     - arrivals in W
+     - P - tau mean / max (ns)
+     - estimate (%)
+   * - tt
+     - 2.33
+     - 4.01
+     - 3.40 / 3.79
+     - 25
+     - 2.57 / 4.16
+     - 1.98
+   * - tt_cold
+     - 2.30
+     - 3.76
+     - 3.18 / 3.66
+     - 24
+     - 2.38 / 4.04
+     - 1.72
+   * - tt_hot
+     - 2.37
+     - 4.31
+     - 3.78 / 4.16
+     - 25
+     - 2.99 / 4.73
+     - 2.57
+   * - ss_cold
+     - 0.64
+     - 5.87
+     - 4.59 / 6.64
+     - 34
+     - 3.21 / 7.48
+     - 3.35
+   * - ss_hot
+     - 1.28
+     - 6.00
+     - 4.98 / 5.85
+     - 38
+     - 3.53 / 6.89
+     - 4.00
+   * - ff_cold
+     - 0.55
+     - 2.78
+     - 2.45 / 2.56
+     - 24
+     - 1.42 / 2.71
+     - 0.79
+   * - ff_hot
+     - 0.57
+     - 3.36
+     - 3.06 / 3.23
+     - 27
+     - 1.87 / 3.47
+     - 1.30
+
+Wiring
+------
+
+The ten logic nets with the most wiring capacitance, from ``python -m kisquench.wiring`` on the netlist that the same run extracted (the supplies left out), are below. The whole pixel carries 343.6 fF of wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring (fF)
+     - pins
+   * - MG_GATE
+     - 21.6
+     - MG driver, MG, reset request, hold switch at the right end of the logic rows
+   * - MROFF
+     - 18.8
+     - read-back down shift in both thick rows, MG driver, timer switch
+   * - RB
+     - 16.4
+     - reset latch, MG driver, reset request
+   * - D
+     - 16.3
+     - dead latch, DB gate, MG driver
+   * - RON
+     - 15.8
+     - reset request, the shifter's inverter and its thick pull-down
+   * - ENB
+     - 14.2
+     - ENABLE inverter, MG driver, reset request
+   * - R
+     - 14.0
+     - reset latch, dead latch, RB gate
+   * - CATH
+     - 13.8
+     - MG, MR, keeper, sense pair
+   * - HC
+     - 13.7
+     - hold precharge, reset latch, hold capacitor, VQ branch and fixed current
+   * - SH
+     - 13.6
+     - sense pair, down shift, timer's fast path
+
+Every one of these nets is above the 10 fF that the floorplan aimed at. Their span is set by the logic rows, which are about 45 um long, and about a third of each figure is coupling to the neighbouring tracks of the channels. The margins in the tables above include this wiring.
