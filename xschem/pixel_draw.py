@@ -14,20 +14,24 @@ THICK_N, THICK_P, THIN_N, THIN_P = "nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_01v
 
 
 def gate(prefix, out, inputs, wn, wp, series="n"):
-    """Static CMOS NAND (series nMOS) or NOR (series pMOS) with inputs listed from the output down."""
+    """Static CMOS NAND (series nMOS) or NOR (series pMOS) with inputs listed from the output down.
+
+    The parallel side's width may be a list with one width for each input.
+    """
     devices = []
     stack, parallel = (THIN_N, THIN_P) if series == "n" else (THIN_P, THIN_N)
     rail, other = ("VSS", "VDD") if series == "n" else ("VDD", "VSS")
     ws, wpar = (wn, wp) if series == "n" else (wp, wn)
+    wpar = wpar if isinstance(wpar, list) else [wpar] * len(inputs)
     top = out
     for k, net in enumerate(inputs, 1):
         bottom = rail if k == len(inputs) else f"{prefix}{k}"
         kind = "N" if series == "n" else "P"
         devices.append(mos(f"M{prefix}{k}{kind}", stack, top, net, bottom, rail, ws, 0.15))
         top = bottom
-    for k, net in enumerate(inputs, 1):
+    for k, (net, width) in enumerate(zip(inputs, wpar), 1):
         kind = "P" if series == "n" else "N"
-        devices.append(mos(f"M{prefix}{k}{kind}", parallel, out, net, other, other, wpar, 0.15))
+        devices.append(mos(f"M{prefix}{k}{kind}", parallel, out, net, other, other, width, 0.15))
     return devices
 
 
@@ -67,9 +71,8 @@ def dead_latch_devices():
 
 def reset_latch_devices():
     """R = NAND(HC, ENABLE, RB), RB = NAND(R, RTXB)."""
-    latch = gate("R", "R", ["HC", "ENABLE", "RB"], 1, 1)
-    latch[3] = mos("MR1P", THIN_P, "R", "HC", "VDD", "VDD", 2, 0.15)
-    return latch + gate("Q", "RB", ["R", "RTXB"], 1, 1) + \
+    # widen the HC pull-up, so that R rises early on the slow fall of HC
+    return gate("R", "R", ["HC", "ENABLE", "RB"], 1, [2, 1, 1]) + gate("Q", "RB", ["R", "RTXB"], 1, 1) + \
         inverter("EN", "ENB", "ENABLE", 0.5, 1)
 
 
