@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from kisquench.sizing import ngspice, pixel
+from kisquench.sizing import ngspice, pixel, pixel_report, pixel_timer
 
 SS_HOT = pixel.SEVEN_CORNERS[4]
 LOWER, UPPER = 1.70, 2.20
@@ -26,6 +26,8 @@ def test_trip_just_past_the_floor():
         else:
             low, high, where = pixel.judge_trip(trip, LOWER, UPPER, pixel.rearm_level(SS_HOT))
             assert where == "below window" and low < 0 < high
+            low, high, where = pixel.judge_trip(trip, pixel.TRIP_FLOOR, UPPER, pixel.rearm_level(SS_HOT))
+            assert where == "in window" and low == pytest.approx(0.001)
 
 
 def test_trip_just_past_the_rearm_level():
@@ -85,11 +87,14 @@ def test_garbled_or_missing_netlist(tmp_path):
     build_netlist()
     text = pixel.NETLIST.read_text()
     lines = text.splitlines()
+    xmr = next(line for line in lines if line.startswith("XMR "))
     cases = {
         "no_xmr": ("\n".join(line for line in lines if not line.startswith("XMR ")), "no device XMR"),
+        "no_xmtl": ("\n".join(line for line in lines if not line.startswith("XMTL ")), "no device XMTL"),
         "xmr_gate": (text.replace("XMR CATH MR_GATE VDDH", "XMR CATH VSS VDDH"), "XMR in .* expected"),
-        "xmr_no_width": (text.replace("pfet_g5v0d10v5 L=0.5 W=10 nf=2", "pfet_g5v0d10v5 L=0.5 nf=2"),
-                         "XMR has no W"),
+        "xmsn_gate_on_vdd": (text.replace("XMSN SH CATH VSS", "XMSN SH VDD VSS"), "XMSN in .* expected"),
+        "xls_outputs_swapped": (text.replace("XLS RON LSO LSOB ", "XLS RON LSOB LSO "), "XLS_XM3 in .* expected"),
+        "xmr_no_width": (text.replace(xmr, xmr.replace(" W=10 ", " ")), "XMR has no W"),
         "no_subcircuit": (text.replace(".subckt pixel ", ".subckt pixel_old "), "no subcircuit pixel"),
     }
     for case, (garbled, says) in cases.items():
@@ -102,6 +107,47 @@ def test_garbled_or_missing_netlist(tmp_path):
     print("test_sizing_pixel: netlist file missing")
     with pytest.raises(ngspice.SizingError, match="not found"):
         pixel.drawn_devices(tmp_path / "absent.spice")
+
+
+def test_mr_off_just_past_the_rearm():
+    rearms = {"ss_hot": 1.2e-9, "ff_cold": 0.6e-9}
+    for step, fails in ((-1e-12, True), (1e-12, False)):
+        ends = {"ss_hot": 2.9e-9, "ff_cold": 0.6e-9 + step}
+        print(f"test_sizing_pixel: MR off {step * 1e12:+.0f} ps from the re-arm at ff_cold")
+        if fails:
+            with pytest.raises(ngspice.SizingError, match="ff_cold MR turns off 0.001 ns before"):
+                pixel_timer.judge_reset(ends, rearms)
+        else:
+            margins = pixel_timer.judge_reset(ends, rearms)
+            assert margins["ff_cold"] == pytest.approx(1e-12) and margins["ss_hot"] == pytest.approx(1.7e-9)
+
+
+def test_mr_off_names_the_worst_corner_in_both_orders():
+    rearms = {"tt": 0.85e-9, "ff_cold": 0.63e-9, "ff_hot": 0.85e-9}
+    ends = {"tt": 0.84e-9, "ff_cold": 0.60e-9, "ff_hot": 0.80e-9}
+    for order in (list(ends), list(reversed(ends))):
+        print(f"test_sizing_pixel: MR off before the re-arm at {', '.join(order)}")
+        with pytest.raises(ngspice.SizingError, match="at ff_hot MR turns off 0.050 ns"):
+            pixel_timer.judge_reset({name: ends[name] for name in order}, rearms)
+
+
+def test_mr_off_missing_or_nan_is_an_error():
+    rearms = {"ss_hot": 1.2e-9, "ff_cold": 0.6e-9}
+    print("test_sizing_pixel: MR off with a corner missing, none at all, and a nan")
+    with pytest.raises(ngspice.SizingError, match="re-arm times"):
+        pixel_timer.judge_reset({"ss_hot": 2.9e-9}, rearms)
+    with pytest.raises(ngspice.SizingError, match="no corner"):
+        pixel_timer.judge_reset({}, {})
+    with pytest.raises(ngspice.SizingError, match="not a number"):
+        pixel_timer.judge_reset({"ss_hot": 2.9e-9, "ff_cold": float("nan")}, rearms)
+
+
+def test_run_without_git_is_an_error(tmp_path, monkeypatch):
+    print(f"test_sizing_pixel: name the run from {tmp_path}, which is no repository")
+    monkeypatch.setattr(pixel_report, "ROOT", tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(ngspice.SizingError, match="cannot name the run"):
+        pixel_report.run_name()
 
 
 def test_drawn_netlist_reads():
