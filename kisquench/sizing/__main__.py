@@ -55,7 +55,7 @@ def print_pixel(sizing):
     slow = sizing.timers["ss_hot"]
     corner, margin = worst(sizing.reset_margins)
     print(f"sizing: pixel at ss_hot the reset phase outlasts the re-arm by {(slow.reset - slow.rearm) * 1e9:+.2f} ns "
-          f"and MR turns off {sizing.reset_margins['ss_hot'] * 1e9:.2f} ns after it; least MR off margin "
+          f"and MR turns off {sizing.reset_margins['ss_hot'] * 1e9:.2f} ns after the re-arm; least MR off margin "
           f"{margin * 1e9:.2f} ns ({corner})")
     rows = hold_checks(sizing.holds)
     for label, corner, idle, value, limit, margin in rows:

@@ -190,8 +190,8 @@ def timer_lines(sizing):
     short = [name for name, timer in timers.items() if timer.reset < timer.rearm]
     text = (f"At ss_hot, the slowest corner, the reset phase ends {abs(slow.reset - slow.rearm) * 1e9:.2f} ns "
             f"{'after' if slow.reset >= slow.rearm else 'before'} the cathode reaches the re-arm level, and MR turns "
-            f"off {margins['ss_hot'] * 1e9:.2f} ns after it. The script stops with an error when MR turns off before "
-            "the re-arm level at any corner, because the pixel would then re-arm with part of its excess bias.")
+            f"off {margins['ss_hot'] * 1e9:.2f} ns after the re-arm. The script stops with an error when MR turns off "
+            "before the re-arm level at any corner, because the pixel would then re-arm with part of its excess bias.")
     if short:
         text += (f" Note that at {listed(short)} the reset phase ends before the re-arm level, and only MR's "
                  "turn-off delay carries the recharge through.")
