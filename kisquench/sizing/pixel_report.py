@@ -7,7 +7,7 @@ from .pixel import (DIODE_RESISTANCE, DROOP_LIMIT, IDLE_TIME, KEEPER_DROOPS, LAT
                     RECHARGE_BUDGET, TRIP_FLOOR, VBRK, hold_checks, worst_check)
 from .pixel_cathode import CAP_VOLTAGE, JUNCTION_CAP, QUENCH_FLOOR, QUENCH_START, WIRING_CAP
 from .pixel_timer import RAMP_TIME, SENSE_WIRING_CAP
-from .report import femto, nano, table, volts
+from .report import femto, nano, table, volts, write_section
 
 HEADING = "Pixel"
 SENSE_GATES = ("XMSP", "XMSN")
@@ -277,11 +277,4 @@ def pixel_lines(sizing):
 
 def write_pixel_report(sizing, path=REPORT):
     """Replace the pixel section and everything after it with a new pixel section."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"cannot read the report {path}: {error}") from None
-    marker = f"\n{HEADING}\n{'-' * len(HEADING)}\n"
-    if marker in text:
-        text = text[:text.index(marker)]
-    path.write_text(text.rstrip() + "\n\n" + "\n".join(pixel_lines(sizing)).rstrip() + "\n")
+    write_section(path, HEADING, pixel_lines, sizing)

@@ -1,10 +1,10 @@
 """Sizing report of the summing reference."""
 
 from .kitmodels import RESISTORS
-from .ngspice import REPORT, SEVEN_CORNERS, TYPICAL, SizingError, verdict
+from .ngspice import REPORT, SEVEN_CORNERS, TYPICAL, verdict
 from .reference import (COPY_LIMIT, LOAD, RAMP, RIPPLE_LIMIT, SETTLE_LIMIT, STOP, TEMPERATURES, UNIT_TEMPERATURES,
                         UNIT_VOLTAGE, WINDOW, copy_margin, flattest, least_margin, sections, spread, worst_copy)
-from .report import table, volts
+from .report import table, volts, write_section
 
 HEADING = "Summing reference"
 KINDS = {"sink": "sink current", "unit": "unit current"}
@@ -145,14 +145,7 @@ def reference_lines(sizing):
 
 def write_reference_report(sizing, path=REPORT):
     """Replace the reference section at the end of the report with a new one."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"cannot read the report {path}: {error}") from None
-    marker = f"\n{HEADING}\n{'-' * len(HEADING)}\n"
-    if marker in text:
-        text = text[:text.index(marker)]
-    path.write_text(text.rstrip() + "\n\n" + "\n".join(reference_lines(sizing)).rstrip() + "\n")
+    write_section(path, HEADING, reference_lines, sizing)
 
 
 def print_reference(sizing):

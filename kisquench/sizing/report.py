@@ -3,7 +3,7 @@
 import datetime
 
 from .mirror import MIRROR_CURRENT, MIRROR_NOMINAL_OUTPUT, MIRROR_OUTPUTS, MIRROR_VDSAT
-from .ngspice import ALL_CORNERS, COMMAND, CORNERS, REPORT, check_margin, verdict
+from .ngspice import ALL_CORNERS, COMMAND, CORNERS, REPORT, SizingError, check_margin, verdict
 from .unit import (BUDGET_CURRENT, MIN_MARGIN, SOURCE_LENGTHS, SOURCE_VDSAT, SOURCE_WIDTHS, SWITCH_LENGTH,
                    SWITCH_WIDTHS, THESIS_SOURCE_L, THESIS_SOURCE_W, UNIT_CURRENT, WELLS, switch_key)
 
@@ -27,6 +27,18 @@ def femto(value):
 
 def nano(value):
     return f"{value * 1e9:.2f}"
+
+
+def write_section(path, heading, make_lines, sizing):
+    """Replace the section under heading and everything after it with make_lines(sizing)."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read the report {path}: {error}") from None
+    marker = f"\n{heading}\n{'-' * len(heading)}\n"
+    if marker in text:
+        text = text[:text.index(marker)]
+    path.write_text(text.rstrip() + "\n\n" + "\n".join(make_lines(sizing)).rstrip() + "\n")
 
 
 def write_report(cell, mirror, predicted, path=REPORT):

@@ -1,4 +1,4 @@
-* written by hand for tests/test_wiring.py, Magic style with R and C
+* test netlist for tests/test_wiring.py, Magic style with R and C
 * expect VSS 3.9e-15 from Cw5 + Cw6 + Cw9
 * expect CATH 3.85e-15 from Cw0 + Cw1 + Cw2 + Cw3, Cw3 joins two pieces of CATH
 * expect VDD 3.0e-15 from Cw2 + Cw9
