@@ -267,6 +267,73 @@ The count-loss budget from the same runs is below. W runs from the cathode passi
      - 1.87 / 3.47
      - 1.30
 
+R/C extraction
+--------------
+
+CI extracts the pixel with capacitance only, because its benches run about 13 times slower on the R/C netlist. ``make study-rc`` runs the same benches on the R/C netlist at ss_cold and ss_hot. The table compares the worst of those two corners with the capacitance-only figures of the same corners, from ``make study-rc`` on commit a1ffcc3 (the layout of b72bd5d) and ``make signoff`` on commit b72bd5d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - C only
+     - R/C
+     - R/C against C
+     - R/C margin
+   * - quench_delay
+     - at most 2 ns
+     - 1.611 ns
+     - 1.749 ns (ss_cold, vbrk 1.5 V)
+     - +8 % to +13 %
+     - 13 %
+   * - deadtime_min
+     - at most 10 ns
+     - 6.804 ns
+     - 7.363 ns (ss_hot, vbrk 1.5 V)
+     - +8 % to +12 %
+     - 26 %
+   * - deadtime_max
+     - at least 50 ns
+     - 177.2 ns
+     - 177.9 ns (ss_cold, vbrk 0.5 V)
+     - +0.4 %
+     - 256 %
+   * - recovery
+     - at most 20 ns
+     - 13.86 ns
+     - 14.79 ns (ss_cold, vbrk 1.5 V)
+     - +5 % to +7 %
+     - 26 %
+   * - count_loss
+     - at most 5 %
+     - 1.28 %
+     - 1.31 % (both corners)
+     - +0.02 to +0.67 points
+     - 74 %
+   * - enable_rearm
+     - at most 20 ns
+     - 3.32 ns
+     - 3.63 ns (ss_hot)
+     - +9 % to +12 %
+     - 82 %
+   * - single_pulse, switch_overlap, disabled_pulses
+     - 1 edge, 0 ns, 0
+     - 1, 0, 0
+     - 1, 0, 0
+     - none
+     -
+   * - idle_droop, vdd_first_current, vddh_first_current
+     - 1 %, 1 uA, 10 uA
+     - 0.0128 %, 0.092 uA, 0.0069 uA
+     - 0.0128 %, 0.093 uA, 0.0069 uA
+     - under 3 %
+     -
+
+The crossed rows at the ss corners hold on the R/C netlist too: ``quench_delay`` 1.16 ns, ``deadtime_min`` 6.72 ns and ``enable_rearm`` 3.27 ns with VDDH at 3.6 V. The margins of the fast corners are larger on capacitance alone, and the R/C netlist was not run there. Every binding row keeps at least 10 % of margin on the R/C netlist at the two slow corners, where the timing rows are budgeted.
+
+The run times of ``make study-rc``, summed over each bench's runs from deck to log, were 7923 s for the two R/C corners: up to 1354 s for one ``countloss`` run, 463 s for one ``enable`` run and 150 s for one ``quench`` run. All seven corners on capacitance alone take 794 s on the same machine (``signoff sim`` of the six pixel benches on commit 29fc285). Both were measured while other runs shared the machine, so only their ratio is meaningful.
+
 Wiring
 ------
 
