@@ -34,7 +34,8 @@ benable enable_drive 0 V = {vdd} * v(plan) * ((v(dropped) > 0.5 && v(timer) < 1)
 renable enable_drive enable 100
 cenable enable 0 100f
 
-* Steps of at most 50 ps agreed with a 5 ps run of the extracted pixel at ss_hot within 1 % on every figure.
+* Steps of at most 50 ps agreed within 1 % on every figure with a 5 ps run of the extracted pixel of
+* commit 29fc285 at ss_hot.
 .tran 50p 420n
 
 .control

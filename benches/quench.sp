@@ -28,8 +28,8 @@ cdone done 0 10f
 rdone done 0 1g
 barr arr 0 V = max(v(arr_list), v(fire))
 
-* Use Gear integration with steps of at most 50 ps. Against a 5 ps run of the extracted pixel at ss_hot
-* every figure agreed within 1 %, and on the schematic the trapezoidal rule with 50 ps steps gave a
+* Use Gear integration with steps of at most 50 ps. Against a 5 ps run of the extracted pixel of commit
+* 29fc285 at ss_hot every figure agreed within 1 %, and on the schematic the trapezoidal rule with 50 ps steps gave a
 * quench delay 1.2 % long.
 .option method=gear
 .tran 50p 200n

@@ -17,7 +17,7 @@ xspad cath arr on spad vbrk={vbrk}
 cpulse pulse 0 50f
 VARR arr 0 PWL(0 0 60n 0 60.05n 1 60.2n 1 60.25n 0)
 
-* Steps of at most 200 ps agreed with a 5 ps run of the extracted pixel at ss_hot within 1 %.
+* Steps of at most 200 ps agreed within 1 % with a 5 ps run of the extracted pixel of commit 29fc285 at ss_hot.
 .tran 200p 1.2u
 
 .control

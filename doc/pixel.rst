@@ -43,7 +43,7 @@ While the pixel is armed, MR and MG are off and the keeper holds the cathode at 
 
 The hold monostable discharges the MOS capacitor HC while MG's gate is high, through a VQ-controlled nMOS with a degeneration device and through a fixed 0.42/10 um thick nMOS. When HC falls through the threshold of the reset latch's NAND, R is set. R turns MG off, and once MG's gate is low the reset request RON rises, the level shifter drives MR's gate low and MR recharges the cathode.
 
-When MR is read back as on, the reset timer charges RT from VDD through a slow 0.42/0.8 um thick pMOS, the timeout, and through a 1.5/0.5 um thick pMOS whose gate is SH, which conducts once the sense reports the cathode high. The reset phase therefore ends a fixed charge time after the sense's report, or at the timeout if the sense never reports. The end of the timer clears R and D together: MR turns off and PULSE falls. MR's gate rises over about 2 ns and falls fast, so the kick on the idle cathode stays small, and the timer is cleared only once MR is read back as off.
+When MR is read back as on, the reset timer charges RT from VDD through a slow 0.42/0.8 um thick pMOS, the timeout, and through a 1.5/0.5 um thick pMOS whose gate is SH, which conducts once the sense reports the cathode high. The reset phase therefore ends a fixed charge time after the sense's report, or at the timeout if the sense never reports. The end of the timer clears R and D together: MR turns off and PULSE falls. MR's gate rises slowly through a 0.55/0.5 um pull-up and falls fast, so the kick on the idle cathode stays small, and the timer is cleared only once MR is read back as off.
 
 If an arrival fires the diode while MR is on, MR keeps the avalanche latched near vbrk + I_MR R_D. The reset phase still ends, through the sense or the timeout, and D is cleared. With CHI low, D is set again at once, but D's complement stays high until the timer is cleared, so PULSE stays low until MR is read back as off and then rises for the new hold. One arrival therefore gives exactly one PULSE edge and a recovery cycle exactly one more, and PULSE is low for at least MR's turn-off between the two.
 
@@ -96,7 +96,7 @@ Every device on the cathode and every device whose gate or drain sees VDDH is th
 Layout
 ------
 
-``kisquench/blocks/pixel.py`` places the flattened netlist, with the level shifter's six devices named ``XLS_XM1`` to ``XLS_XM6``, in four rows by the floorplan placer (``doc/layout.rst``). The pixel measures 49.91 um by 39.98 um, 1995 um2.
+``kisquench/blocks/pixel.py`` places the flattened netlist, with the level shifter's six devices named ``XLS_XM1`` to ``XLS_XM6``, in four rows by the floorplan placer (``doc/layout.rst``). The pixel measures 49.91 um by 39.98 um, 1995 um2 (``make signoff`` on commit b72bd5d).
 
 .. list-table::
    :header-rows: 1

@@ -41,7 +41,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is s
 | `ring_island` | one nfet_g5v0d10v5 in a p+ ring beside one pfet_g5v0d10v5 in an n+ ring | VDDH, VSS |
 | `tiler_demo` | four pfet_01v8 units of 2/0.5 um between two dummies tied to VDD, placed by the tiler | VDD, VSS |
 | `level_shifter` | 1.8 V to 3.3 V shifter in two rows: 8/0.5 um thick pull-downs in one p+ ring beside the inverter's nMOS, and above them the cross-coupled 1/0.5 um thick pull-ups in one n+ ring beside the inverter's pMOS | VDD, VDDH, VSS |
-| `pixel` | actively quenched SPAD front end of 78 devices in 1995 um2: quench switch MG, reset switch MR, keeper, skewed sense on the cathode, a dead latch that gives PULSE, a reset latch, the hold monostable and reset timer, the MR/MG interlock and `level_shifter`, laid out flat by its own floorplan | VDD, VDDH, VSS |
+| `pixel` | actively quenched SPAD front end of 78 devices in 1995 um2 (`make signoff` on commit b72bd5d): quench switch MG, reset switch MR, keeper, skewed sense on the cathode, a dead latch that gives PULSE, a reset latch, the hold monostable and reset timer, the MR/MG interlock and `level_shifter`, laid out flat by its own floorplan | VDD, VDDH, VSS |
 | `summing` | eight current-steering unit cells of about 100 uA (`summing_unit`: a 70/1 um pfet_01v8 source, a 10/0.15 um switch pair and its driver), the VBP diode over a replica switch, and its own VDDH reference (`summing_reference`); schematic only, no layout yet | VDD, VDDH, VSS |
 
 ## Benches
