@@ -10,14 +10,16 @@ PREFIX = "sky130_fd_pr__"
 # MOS: the smallest lmin and wmin over the model's bins in
 # $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice, the same as the lmin and wmin
 # of its generator defaults in libs.tech/magic/sky130A.tcl
-# res_xhigh_po: its model has no bins, so lmin and wmin of the narrowest width's generator,
-# sky130_fd_pr__res_xhigh_po_0p35_defaults in libs.tech/magic/sky130A.tcl
+# res_high_po and res_xhigh_po: their models have no bins, so lmin and wmin of the narrowest width's
+# generator, sky130_fd_pr__res_high_po_0p35_defaults and sky130_fd_pr__res_xhigh_po_0p35_defaults in
+# libs.tech/magic/sky130A.tcl
 MINIMUM = {
     "nfet_01v8": (0.15, 0.42),
     "pfet_01v8": (0.15, 0.42),
     "nfet_g5v0d10v5": (0.50, 0.42),
     "pfet_g5v0d10v5": (0.50, 0.42),
     "nfet_05v0_nvt": (0.90, 0.42),
+    "res_high_po": (0.50, 0.35),
     "res_xhigh_po": (0.50, 0.35),
 }
 MOS_MODELS = tuple(PREFIX + kind for kind in ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5",
@@ -25,7 +27,8 @@ MOS_MODELS = tuple(PREFIX + kind for kind in ("nfet_01v8", "pfet_01v8", "nfet_g5
 
 # devices that no generator draws yet, each with three nets
 # the bipolar's size is in its model name, and it takes no W or L
-PART_MODELS = tuple(PREFIX + kind for kind in ("pnp_05v5_W0p68L0p68", "pnp_05v5_W3p40L3p40", "res_xhigh_po"))
+PART_MODELS = tuple(PREFIX + kind for kind in ("pnp_05v5_W0p68L0p68", "pnp_05v5_W3p40L3p40", "res_high_po",
+                                               "res_xhigh_po"))
 
 KINDS = ", ".join(model.replace(PREFIX, "") for model in MOS_MODELS + PART_MODELS)
 

@@ -22,6 +22,7 @@ LIMITS = [
     ("nfet_g5v0d10v5", 0.50, 0.42),
     ("pfet_g5v0d10v5", 0.50, 0.42),
     ("nfet_05v0_nvt", 0.90, 0.42),
+    ("res_high_po", 0.50, 0.35),
     ("res_xhigh_po", 0.50, 0.35),
 ]
 GRID = 0.005

@@ -222,7 +222,7 @@ def test_bad_resistor_unit_fails():
 # drawn netlist
 
 def unit_part(name, first, second, w=1.41):
-    return netlist.Part(name, "sky130_fd_pr__res_xhigh_po", [first, second, "VSS"], w, 5.0)
+    return netlist.Part(name, "sky130_fd_pr__res_high_po", [first, second, "VSS"], w, 5.0)
 
 
 def string_cell(*parts):
@@ -281,7 +281,7 @@ def test_drawn_reference_devices(tmp_path):
     build_netlist()
     drawn = summing_netlist.drawn_reference()
     print(f"test_sizing_reference: strings {drawn.chains}")
-    assert {name: count for name, (count, _, _) in drawn.chains.items()} == {"R1A": 6, "R1B": 5, "R2": 16}
+    assert {name: count for name, (count, _, _) in drawn.chains.items()} == {"R1A": 44, "R1B": 37, "R2": 3}
     assert drawn.devices["XMSK"] == drawn.devices["XMTW"]
 
     print("test_sizing_reference: summing netlist with the sink's drain moved off VBP")

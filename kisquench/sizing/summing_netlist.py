@@ -54,8 +54,8 @@ def chain_units(cell, prefix, top, bottom):
     if not units:
         raise SizingError(f"{cell.name} has no resistor string {prefix}")
     for name, part in units.items():
-        if part.kind != "res_xhigh_po":
-            raise SizingError(f"{name} of the string {prefix} is a {part.kind}, not a res_xhigh_po")
+        if part.kind != "res_high_po":
+            raise SizingError(f"{name} of the string {prefix} is a {part.kind}, not a res_high_po")
     sizes = {(part.w, part.l) for part in units.values()}
     if len(sizes) != 1:
         raise SizingError(f"the units of {prefix} differ in size: {sorted(sizes)}")
