@@ -8,17 +8,6 @@ import pytest
 from kisquench import netlist
 from kisquench.sizing import kitmodels, ngspice, reference, reference_report, summing_netlist, unit
 
-MODELS = """* resistor models
-.subckt  sky130_fd_pr__res_xhigh_po r0 r1 sub mult=1
-+ w=1 l=1
-rend1 r0 t1 reshead r = {rhead}
-rbody t1 t2 resbody r = {rbody*(1+v(t1,t2))*
-+ (sub1+sub2) }
-.model resbody r tc1 = {-1.47e-3-5e-7*sw_rs} tc2 = 2.7e-6 tnom = 25
-.model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25
-.ends sky130_fd_pr__res_xhigh_po
-"""
-
 GOOD = dict(sink=100.5e-6, twin=100.4e-6, outp=805e-6, outn=3e-11, vbp=0.605, y=0.604, sink_vds=0.604,
             sink_vdsat=0.361, twin_vds=0.604, twin_vdsat=0.361, sink_early=100.5e-6, outp_early=805e-6,
             sink_ripple=1e-12)
@@ -26,53 +15,19 @@ GOOD = dict(sink=100.5e-6, twin=100.4e-6, outp=805e-6, outn=3e-11, vbp=0.605, y=
 
 def point(**changes):
     values = dict(GOOD, **changes)
-    return reference.ReferencePoint(ngspice.TYPICAL, "nom", False, *(values[name] for name in reference.MEASURES))
+    return reference.ReferencePoint(ngspice.TYPICAL, "nom", *(values[name] for name in reference.MEASURES))
 
 
-# model patch
-
-def test_patch_puts_the_card_tc_on_the_body():
-    print("test_sizing_reference: patch a small resistor model")
-    patched = kitmodels.patch_resistor_tc(MODELS).splitlines()
-    assert patched[5] == "+ (sub1+sub2) } tc1={-1.47e-3-5e-7*sw_rs} tc2=2.7e-6"
-    assert patched[3] == "rend1 r0 t1 reshead r = {rhead}"
-    assert len(patched) == len(MODELS.splitlines())
-
-
-@pytest.mark.parametrize("case, text", [
-    ("no_body_line", MODELS.replace("rbody t1 t2 resbody", "rfoo t1 t2 resbody")),
-    ("no_card", MODELS.replace(".model resbody", ".model other")),
-    ("no_tc2", MODELS.replace("tc2 = 2.7e-6 tnom", "tnom")),
-    ("already_patched", MODELS.replace("(sub1+sub2) }", "(sub1+sub2) } tc1=-1e-3")),
-    ("no_subcircuit", MODELS.replace("sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__res_high_po")),
-    ("unended_subcircuit", MODELS.replace(".ends sky130_fd_pr__res_xhigh_po\n", "")),
-    ("unclosed_expression", MODELS.replace("(sub1+sub2) }", "(sub1+sub2)")),
-    ("empty", ""),
-])
-def test_patch_fails_without_its_line(case, text):
-    print(f"test_sizing_reference: patch a model with {case}")
-    with pytest.raises(ngspice.SizingError):
-        kitmodels.patch_resistor_tc(text)
-
-
-def test_patch_of_the_kit_file():
-    library = ngspice.model_library()
-    source = library.parent / "continuous" / "models_resistors.spice"
-    print(f"test_sizing_reference: patch {source}")
-    patched = kitmodels.patch_resistor_tc(source.read_text())
-    changed = [line for old, line in zip(source.read_text().splitlines(), patched.splitlines()) if old != line]
-    assert len(changed) == 1 and changed[0].endswith(" tc1={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} "
-                                                      "tc2=2.7e-6")
-
+# kit models
 
 def test_section_swaps_and_missing_include(tmp_path):
     library = ngspice.model_library()
-    print("test_sizing_reference: ss section with high resistors and the patched models")
-    (tmp_path / "patched.spice").write_text("* patched resistor models\n")
-    lines = kitmodels.section_lines(library, "ss", "high", tmp_path / "patched.spice")
+    print("test_sizing_reference: ss section with high resistors")
+    lines = kitmodels.model_lines(library, "ss", "high")
     text = "\n".join(lines)
     assert "parameters_res_high.spice" in text and "res_high__cap_high__lin.spice" in text
-    assert "parameters_res_nom" not in text and "continuous/models_resistors.spice" not in text
+    assert "parameters_res_nom" not in text and "res_typical" not in text
+    assert f'"{library.parent / "continuous" / "models_resistors.spice"}"' in text
     assert "parameters_fet_ss.spice" in text
 
     print("test_sizing_reference: library whose section lacks the resistor models")
@@ -82,30 +37,34 @@ def test_section_swaps_and_missing_include(tmp_path):
     kept = [line for line in library.read_text().splitlines() if "models_resistors" not in line]
     fake.write_text("\n".join(kept) + "\n")
     with pytest.raises(ngspice.SizingError, match="models_resistors"):
-        kitmodels.section_lines(fake, "tt", "nom", tmp_path / "patched.spice")
+        kitmodels.model_lines(fake, "tt", "nom")
+    print("test_sizing_reference: library whose section lacks the nominal resistor parameters")
+    kept = [line for line in library.read_text().splitlines() if "parameters_res_nom" not in line]
+    fake.write_text("\n".join(kept) + "\n")
+    with pytest.raises(ngspice.SizingError, match="parameters_res_nom"):
+        kitmodels.model_lines(fake, "tt", "nom")
     with pytest.raises(ngspice.SizingError, match="no section"):
-        kitmodels.section_lines(library, "zz")
+        kitmodels.model_lines(library, "zz")
     with pytest.raises(ngspice.SizingError, match="resistor corner"):
-        kitmodels.section_lines(library, "tt", "typical")
+        kitmodels.model_lines(library, "tt", "typical")
 
 
-def test_restored_tc_moves_the_unit():
+def test_unit_follows_the_card_coefficient():
     library = ngspice.model_library()
-    kitmodels.patched_models(library)
     runs = []
     for temp in (27, 125):
-        for tc in (False, True):
-            name = f"test_reference_unit_{temp}{'_tc' if tc else ''}"
-            lines = reference.unit_deck(name, kitmodels.model_lines(library, "tt", "nom", tc), temp, 1.41, 5)
-            runs.append((name, lines, ["r_unit"]))
-    print("test_sizing_reference: one resistor unit at 27 C and 125 C, TC off and on")
+        name = f"test_reference_unit_{temp}"
+        lines = reference.unit_deck(name, kitmodels.model_lines(library, "tt", "nom"), temp, 0.69, 3.1)
+        assert any(" sky130_fd_pr__res_high_po " in line for line in lines)
+        runs.append((name, lines, ["r_unit"]))
+    print("test_sizing_reference: one res_high_po unit at 27 C and 125 C")
     values = {name: reference.unit_resistance(result, name) for name, result in ngspice.run_all(runs).items()}
-    off = values["test_reference_unit_125"] / values["test_reference_unit_27"]
-    on = values["test_reference_unit_125_tc"] / values["test_reference_unit_27_tc"]
-    expected = 1 - 2.47e-3 * 98 + 2.7e-6 * 98 ** 2
-    print(f"test_sizing_reference: 125 C over 27 C is {off:.4f} with the TC off, {on:.4f} on, card {expected:.4f}")
-    assert abs(off - 1) < 0.01
-    assert abs(on / expected - 1) < 0.01
+    ratio = values["test_reference_unit_125"] / values["test_reference_unit_27"]
+
+    # the body card's tc1 and tc2 from tnom = 30 C, and the head has none, so the unit rises by less
+    body = (1 + 0.514e-3 * 95 + 1.22e-6 * 95 ** 2) / (1 + 0.514e-3 * -3 + 1.22e-6 * 3 ** 2)
+    print(f"test_sizing_reference: 125 C over 27 C is {ratio:.4f}, the body alone {body:.4f}")
+    assert 1 + 0.5 * (body - 1) < ratio < body
 
 
 # operating point checks
@@ -146,17 +105,17 @@ def test_garbled_run_output_fails():
     names = list(reference.MEASURES)
     text = "@@begin\n" + "".join(f"{name} = {GOOD[name]:e}\n" for name in names) + "@@end\n"
     values = ngspice.parse_results(text, names)
-    reference.read_point(ngspice.TYPICAL, "nom", False, values)
+    reference.read_point(ngspice.TYPICAL, "nom", values)
     for case, garbled in (("missing_line", text.replace(f"sink_ripple = {GOOD['sink_ripple']:e}\n", "")),
                           ("failed_measure", text.replace(f"twin = {GOOD['twin']:e}", "twin = failed")),
                           ("no_block", text.replace("@@begin\n", "").replace("@@end\n", ""))):
         print(f"test_sizing_reference: run output with {case}")
         with pytest.raises(ngspice.SizingError):
-            reference.read_point(ngspice.TYPICAL, "nom", False, ngspice.parse_results(garbled, names))
+            reference.read_point(ngspice.TYPICAL, "nom", ngspice.parse_results(garbled, names))
     print("test_sizing_reference: values without the sink current")
     del values["sink"]
     with pytest.raises(ngspice.SizingError, match="sink"):
-        reference.read_point(ngspice.TYPICAL, "nom", False, values)
+        reference.read_point(ngspice.TYPICAL, "nom", values)
 
 
 def test_copy_error_just_past_the_limit():

@@ -5,10 +5,10 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from .kitmodels import PREFIX, RESISTORS, model_lines, patched_models
+from .kitmodels import PREFIX, RESISTORS, model_lines
 from .ngspice import (CORNERS, SEVEN_CORNERS, TYPICAL, Corner, SizingError, check_margin, control, model_library,
                       netlist_key, run_all, run_ngspice, tag, worst)
-from .summing_netlist import NETLIST, PORTS, UNITS, Drawn, drawn_reference
+from .summing_netlist import NETLIST, PORTS, RESISTOR, UNITS, Drawn, drawn_reference
 from .unit import predict_unit_current
 
 TEMPERATURES = (-40, 0, 27, 40, 85, 125)
@@ -64,7 +64,6 @@ def point_deck(title, models, corner, drawn):
 class ReferencePoint:
     corner: Corner
     resistor: str
-    tc: bool
     sink: float
     twin: float
     outp: float
@@ -93,8 +92,7 @@ class ReferencePoint:
 
     @property
     def label(self):
-        tc = "on" if self.tc else "off"
-        return f"{self.corner.name} {self.corner.temp:g} C, resistors {self.resistor}, TC {tc}"
+        return f"{self.corner.name} {self.corner.temp:g} C, resistors {self.resistor}"
 
 
 def check_point(point):
@@ -117,9 +115,9 @@ def check_point(point):
     return point
 
 
-def read_point(corner, resistor, tc, values):
+def read_point(corner, resistor, values):
     try:
-        point = ReferencePoint(corner, resistor, tc, *(values[name] for name in MEASURES))
+        point = ReferencePoint(corner, resistor, *(values[name] for name in MEASURES))
     except KeyError as error:
         raise SizingError(f"{corner.name}: the run gave no {error.args[0]}") from None
     return check_point(point)
@@ -162,7 +160,7 @@ def flattest(values):
 
 def unit_deck(title, models, temp, w, l):
     lines = [f"* kisquench sizing {title}"] + models
-    lines += [f".temp {temp:g}", f"vr top 0 {UNIT_VOLTAGE:g}", f"xr top 0 0 {PREFIX}res_xhigh_po W={w:g} L={l:g}"]
+    lines += [f".temp {temp:g}", f"vr top 0 {UNIT_VOLTAGE:g}", f"xr top 0 0 {PREFIX}{RESISTOR} W={w:g} L={l:g}"]
     return lines + control((["op", f"let r_unit = {UNIT_VOLTAGE:g} / (-i(vr))"], ["r_unit"]))
 
 
@@ -191,25 +189,23 @@ def sections():
     return tuple(dict.fromkeys(corner.section for corner in SEVEN_CORNERS))
 
 
-def run_name(corner, resistor, tc):
-    return f"reference_{corner.section}_{tag(corner.temp)}_{resistor}{'_tc' if tc else ''}"
+def run_name(corner, resistor):
+    return f"reference_{corner.section}_{tag(corner.temp)}_{resistor}"
 
 
-def point_run(library, drawn, corner, resistor, tc):
-    name = run_name(corner, resistor, tc)
-    models = model_lines(library, corner.section, resistor, tc)
+def point_run(library, drawn, corner, resistor):
+    name = run_name(corner, resistor)
+    models = model_lines(library, corner.section, resistor)
     return name, point_deck(name, models, corner, drawn), list(MEASURES)
 
 
-def reference_point(corner=TYPICAL, resistor="nom", tc=False):
+def reference_point(corner=TYPICAL, resistor="nom"):
     """One settled point of the drawn output, from a transient of the whole summing netlist."""
     library = model_library()
     drawn = drawn_reference()
-    if tc:
-        patched_models(library)
     corner = sweep_corner(corner.section, corner.temp)
-    name, lines, names = point_run(library, drawn, corner, resistor, tc)
-    return read_point(corner, resistor, tc, run_ngspice(name, lines, names))
+    name, lines, names = point_run(library, drawn, corner, resistor)
+    return read_point(corner, resistor, run_ngspice(name, lines, names))
 
 
 @dataclass
@@ -219,21 +215,20 @@ class ReferenceSizing:
     points: dict
     predicted: float
 
-    def point(self, section, temp, resistor="nom", tc=False):
-        return self.points[(section, temp, resistor, tc)]
+    def point(self, section, temp, resistor="nom"):
+        return self.points[(section, temp, resistor)]
 
     def resistance(self, chain, resistor="nom"):
-        return self.drawn.chains[chain][0] * self.units[(resistor, 27, False)]
+        return self.drawn.chains[chain][0] * self.units[(resistor, 27)]
 
-    def sweep(self, section, tc, kind="sink"):
-        return {temp: getattr(self.point(section, temp, "nom", tc), kind) for temp in TEMPERATURES}
+    def sweep(self, section, kind="sink"):
+        return {temp: getattr(self.point(section, temp), kind) for temp in TEMPERATURES}
 
-    def at_corner(self, corner, tc, resistor="nom"):
-        return self.point(corner.section, corner.temp, resistor, tc)
+    def at_corner(self, corner, resistor="nom"):
+        return self.point(corner.section, corner.temp, resistor)
 
     def copy_points(self):
-        return [self.at_corner(corner, tc, resistor) for corner in CORNERS for resistor in RESISTORS
-                for tc in (False, True)]
+        return [self.at_corner(corner, resistor) for corner in CORNERS for resistor in RESISTORS]
 
 
 def reference_sizing():
@@ -245,7 +240,6 @@ def reference_sizing():
 def _reference_sizing(library, netlist_stamp):
     library = Path(library)
     drawn = drawn_reference()
-    patched_models(library)
     shown = ", ".join(f"{name} {count} x {w:g}/{l:g}" for name, (count, w, l) in drawn.chains.items())
     print(f"sizing: reference drawn {shown}", flush=True)
     for corner in SEVEN_CORNERS:
@@ -257,12 +251,12 @@ def _reference_sizing(library, netlist_stamp):
     if len(sizes) != 1:
         raise SizingError(f"the core strings use units of different sizes: {sorted(sizes)}")
     w, l = sizes.pop()
-    keys = [("nom", temp, tc) for temp in UNIT_TEMPERATURES for tc in (False, True)]
-    keys += [(resistor, 27, False) for resistor in RESISTORS if resistor != "nom"]
+    keys = [("nom", temp) for temp in UNIT_TEMPERATURES]
+    keys += [(resistor, 27) for resistor in RESISTORS if resistor != "nom"]
     runs = []
-    for resistor, temp, tc in keys:
-        name = f"reference_unit_{resistor}_{tag(temp)}{'_tc' if tc else ''}"
-        runs.append((name, unit_deck(name, model_lines(library, "tt", resistor, tc), temp, w, l), ["r_unit"]))
+    for resistor, temp in keys:
+        name = f"reference_unit_{resistor}_{tag(temp)}"
+        runs.append((name, unit_deck(name, model_lines(library, "tt", resistor), temp, w, l), ["r_unit"]))
     results = run_all(runs)
     units = {key: unit_resistance(results[run[0]], run[0]) for key, run in zip(keys, runs)}
 
@@ -270,20 +264,18 @@ def _reference_sizing(library, netlist_stamp):
     corners = {}
     for section in sections():
         for temp in TEMPERATURES:
-            for tc in (False, True):
-                corners[(section, temp, "nom", tc)] = sweep_corner(section, temp)
+            corners[(section, temp, "nom")] = sweep_corner(section, temp)
     for corner in CORNERS:
         for resistor in RESISTORS:
-            for tc in (False, True):
-                corners[(corner.section, corner.temp, resistor, tc)] = sweep_corner(corner.section, corner.temp)
+            corners[(corner.section, corner.temp, resistor)] = sweep_corner(corner.section, corner.temp)
     print(f"sizing: reference, {len(corners)} transients of the whole summing output", flush=True)
-    runs = [point_run(library, drawn, corner, key[2], key[3]) for key, corner in corners.items()]
+    runs = [point_run(library, drawn, corner, key[2]) for key, corner in corners.items()]
     results = run_all(runs)
-    points = {key: read_point(corner, key[2], key[3], results[run[0]])
+    points = {key: read_point(corner, key[2], results[run[0]])
               for (key, corner), run in zip(corners.items(), runs)}
 
     # unit current predicted from the sink current at tt
-    typical = points[(TYPICAL.section, TYPICAL.temp, "nom", False)]
+    typical = points[(TYPICAL.section, TYPICAL.temp, "nom")]
     predicted = predict_unit_current(TYPICAL, switch=drawn.devices["XMSP"], source=drawn.devices["XMSRC"],
                                      reference=typical.sink)
     return ReferenceSizing(drawn, units, points, predicted)

@@ -5,6 +5,7 @@ from .ngspice import REPORT, SEVEN_CORNERS, TYPICAL, verdict
 from .reference import (COPY_LIMIT, LOAD, RAMP, RIPPLE_LIMIT, SETTLE_LIMIT, STOP, TEMPERATURES, UNIT_TEMPERATURES,
                         UNIT_VOLTAGE, WINDOW, copy_margin, flattest, least_margin, sections, spread, worst_copy)
 from .report import table, volts, write_section
+from .summing_netlist import RESISTOR
 
 HEADING = "Summing reference"
 KINDS = {"sink": "sink current", "unit": "unit current"}
@@ -16,10 +17,6 @@ def micro(value):
 
 def percent(value, places=2):
     return f"{value * 100:+.{places}f}"
-
-
-def state(tc):
-    return "on" if tc else "off"
 
 
 def kohm(value):
@@ -34,10 +31,9 @@ def flat_text(values):
 def sweep_rows(sizing, kind):
     rows = []
     for section in sections():
-        for tc in (False, True):
-            values = sizing.sweep(section, tc, kind)
-            rows.append([section, state(tc)] + [micro(values[temp]) for temp in TEMPERATURES]
-                        + [f"{spread(values) * 100:.1f}", flat_text(values)])
+        values = sizing.sweep(section, kind)
+        rows.append([section] + [micro(values[temp]) for temp in TEMPERATURES]
+                    + [f"{spread(values) * 100:.1f}", flat_text(values)])
     return rows
 
 
@@ -59,24 +55,20 @@ def reference_lines(sizing):
         "VBP is outside 0 V to VDD. The decks are under ``build/sizing/`` with names that begin with "
         "``reference_``.",
         "",
-        "Resistor temperature coefficient",
-        "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~",
+        "Resistor unit",
+        "~~~~~~~~~~~~~",
         "",
-        "The body of the kit's res_xhigh_po is a behavioural resistor whose value depends on its own voltage, "
-        "and ngspice does not apply the tc1 and tc2 of its model card to it. Sign-off therefore sees the "
-        "resistors with no temperature coefficient, though the card gives about -2.5e-3 per K. The script "
-        "writes a copy of the kit's ``continuous/models_resistors.spice`` to ``build/sizing/models/`` with the "
-        "card's tc1 and tc2 added to the body line, and it stops if that line is not found. The tables give "
-        "each figure both as sign-off sees it (TC off) and with the kit's coefficient restored (TC on).",
+        f"The core strings are drawn in the kit's {RESISTOR}. Its body is a plain resistor whose model card "
+        "carries tc1 and tc2, and ngspice applies them, so the sizing runs and sign-off see the same "
+        "temperature coefficient from the same models. The script uses the kit's library unchanged apart from "
+        "the resistor corner.",
         "",
         f"One drawn unit of {w:g} x {l:g} um with {UNIT_VOLTAGE:g} V across it gives the values below, at the "
-        "tt models and the nominal resistor corner. Note that ngspice takes the restored coefficients from "
-        "27 C rather than the card's 25 C, so the two agree at 27 C.",
+        "tt models and the nominal resistor corner.",
         "",
     ]
-    lines += table(["TC"] + [f"{temp:g} C (kohm)" for temp in UNIT_TEMPERATURES],
-                   [[state(tc)] + [kohm(sizing.units[("nom", temp, tc)]) for temp in UNIT_TEMPERATURES]
-                    for tc in (False, True)])
+    lines += table([f"{temp:g} C (kohm)" for temp in UNIT_TEMPERATURES],
+                   [[kohm(sizing.units[("nom", temp)]) for temp in UNIT_TEMPERATURES]])
 
     lines += ["Core resistors", "~~~~~~~~~~~~~~", "",
               "Each string is a series of equal units, walked from its top node to its bottom node in the "
@@ -97,43 +89,36 @@ def reference_lines(sizing):
               "neighbouring temperatures with the least change, given as the slope over the mean.", ""]
     for kind, title in KINDS.items():
         lines += [f"{title.capitalize()}, in uA:", ""]
-        lines += table(["models", "TC"] + [f"{temp:g} C" for temp in TEMPERATURES]
+        lines += table(["models"] + [f"{temp:g} C" for temp in TEMPERATURES]
                        + ["spread (%)", "flattest"], sweep_rows(sizing, kind))
     lines += ["The same runs give the currents at the seven corners of the sign-off list.", ""]
-    rows = []
-    for corner in SEVEN_CORNERS:
-        row = [corner.name]
-        for tc in (False, True):
-            point = sizing.at_corner(corner, tc)
-            row += [micro(point.sink), micro(point.unit)]
-        rows.append(row)
-    lines += table(["corner", "sink, TC off (uA)", "unit, TC off (uA)", "sink, TC on (uA)", "unit, TC on (uA)"],
-                   rows)
+    rows = [[corner.name, micro(sizing.at_corner(corner).sink), micro(sizing.at_corner(corner).unit)]
+            for corner in SEVEN_CORNERS]
+    lines += table(["corner", "sink (uA)", "unit (uA)"], rows)
 
     lines += ["Copy into VBP", "~~~~~~~~~~~~~", "",
               "The servo holds the twin MTW's drain at VBP, so the sink MSK copies the twin's current. The copy "
               f"error is the sink current over the twin current, less one, and must stay within "
-              f"{COPY_LIMIT * 100:g} % at the four checked corners, at each resistor corner and with the TC "
-              "off and on. The margin is the sink's V_DS - V_DSAT as ngspice reports it.", ""]
+              f"{COPY_LIMIT * 100:g} % at the four checked corners and at each resistor corner. The margin is the sink's V_DS - V_DSAT as ngspice reports it.", ""]
     rows = []
     for point in sizing.copy_points():
-        rows.append([point.corner.name, point.resistor, state(point.tc), micro(point.sink),
+        rows.append([point.corner.name, point.resistor, micro(point.sink),
                      volts(point.twin_vds), volts(point.sink_vds), volts(point.sink_vdsat), volts(point.margin),
                      percent(point.copy_error, 3), verdict(copy_margin(point))])
-    lines += table(["corner", "resistors", "TC", "sink (uA)", "twin V_DS (V)", "sink V_DS (V)",
+    lines += table(["corner", "resistors", "sink (uA)", "twin V_DS (V)", "sink V_DS (V)",
                     "sink V_DSAT (V)", "margin (V)", "copy error (%)", "result"], rows)
     point, _ = worst_copy(sizing.copy_points())
     lines += [f"The largest copy error is {percent(point.copy_error, 3)} % at {point.corner.name} with "
-              f"{point.resistor} resistors and the TC {state(point.tc)}.", ""]
+              f"{point.resistor} resistors.", ""]
     point, margin = least_margin(sizing.copy_points())
     if margin < 0:
         low = sorted({p.corner.name for p in sizing.copy_points() if p.margin < 0})
         lines += [f"Note that the sink is below saturation at {', '.join(low)}, by as much as "
-                  f"{-margin * 1e3:.0f} mV with {point.resistor} resistors and the TC {state(point.tc)}. There "
+                  f"{-margin * 1e3:.0f} mV with {point.resistor} resistors. There "
                   "VBP is the lowest, because the diode MDP needs its largest V_SG. The copy holds because the "
                   "twin's drain follows the sink's, but the sink then loses its high output resistance.", ""]
 
-    typical = sizing.at_corner(TYPICAL, False)
+    typical = sizing.at_corner(TYPICAL)
     lines += ["Predicted unit current", "~~~~~~~~~~~~~~~~~~~~~~", "",
               f"At tt and 27 C the sink draws {micro(typical.sink)} uA. Fed to the single-device prediction of "
               f"the unit cell with the drawn source and switch, it gives {micro(sizing.predicted)} uA per unit, "
@@ -154,30 +139,27 @@ def print_reference(sizing):
     r1a, r1b, r2 = (sizing.resistance(name) for name in ("R1A", "R1B", "R2"))
     print(f"sizing: reference {shown}, R1A/R1B {r1a / r1b:.3f}, R2/R1B {r2 / r1b:.3f}, R2/R1A {r2 / r1a:.3f}")
     for resistor in RESISTORS:
-        unit = sizing.units[(resistor, 27, False)]
+        unit = sizing.units[(resistor, 27)]
         print(f"sizing: reference unit resistor {resistor} {unit:.0f} ohm at 27 C, R1A "
               f"{kohm(sizing.resistance('R1A', resistor))} kohm, R1B {kohm(sizing.resistance('R1B', resistor))} "
               f"kohm, R2 {kohm(sizing.resistance('R2', resistor))} kohm")
-    for tc in (False, True):
-        shown = ", ".join(f"{temp:g} C {kohm(sizing.units[('nom', temp, tc)])}" for temp in UNIT_TEMPERATURES)
-        print(f"sizing: reference unit resistor TC {state(tc)}: {shown} kohm")
+    shown = ", ".join(f"{temp:g} C {kohm(sizing.units[('nom', temp)])}" for temp in UNIT_TEMPERATURES)
+    print(f"sizing: reference unit resistor over temperature: {shown} kohm")
 
     # currents over temperature
     for kind, title in KINDS.items():
         for section in sections():
-            for tc in (False, True):
-                values = sizing.sweep(section, tc, kind)
-                shown = ", ".join(f"{temp:g} C {micro(value)}" for temp, value in values.items())
-                print(f"sizing: reference {title} {section} TC {state(tc)}: {shown} uA, spread "
-                      f"{spread(values) * 100:.1f} %, flattest {flat_text(values)}")
+            values = sizing.sweep(section, kind)
+            shown = ", ".join(f"{temp:g} C {micro(value)}" for temp, value in values.items())
+            print(f"sizing: reference {title} {section}: {shown} uA, spread {spread(values) * 100:.1f} %, "
+                  f"flattest {flat_text(values)}")
     for corner in SEVEN_CORNERS:
-        shown = ", ".join(f"TC {state(tc)} sink {micro(sizing.at_corner(corner, tc).sink)} uA unit "
-                          f"{micro(sizing.at_corner(corner, tc).unit)} uA" for tc in (False, True))
-        print(f"sizing: reference at {corner.name}: {shown}")
+        point = sizing.at_corner(corner)
+        print(f"sizing: reference at {corner.name}: sink {micro(point.sink)} uA unit {micro(point.unit)} uA")
 
     # copy into VBP
     for point in sizing.copy_points():
-        print(f"sizing: reference copy {point.corner.name} resistors {point.resistor} TC {state(point.tc)}: "
+        print(f"sizing: reference copy {point.corner.name} resistors {point.resistor}: "
               f"V_DS twin {volts(point.twin_vds)} V sink {volts(point.sink_vds)} V, margin {volts(point.margin)} V, "
               f"copy error {percent(point.copy_error, 3)} %, {verdict(copy_margin(point))}")
     point, margin = worst_copy(sizing.copy_points())
@@ -185,6 +167,6 @@ def print_reference(sizing):
           f"{verdict(margin)}")
     point, margin = least_margin(sizing.copy_points())
     print(f"sizing: reference least sink margin {margin:.3f} V ({point.label})")
-    typical = sizing.at_corner(TYPICAL, False)
+    typical = sizing.at_corner(TYPICAL)
     print(f"sizing: reference predicted unit current {micro(sizing.predicted)} uA at tt from the sink's "
           f"{micro(typical.sink)} uA, whole output {micro(typical.unit)} uA")

@@ -9,6 +9,7 @@ from .ngspice import ROOT, SizingError, drawn_mos
 NETLIST = ROOT / "build" / "netlist" / "summing.spice"
 PREFIX = netlist.PREFIX
 UNITS = 8
+RESISTOR = "res_high_po"
 
 # drawn devices as (subcircuit, model, drain, gate, source, body)
 EXPECTED = {
@@ -54,8 +55,8 @@ def chain_units(cell, prefix, top, bottom):
     if not units:
         raise SizingError(f"{cell.name} has no resistor string {prefix}")
     for name, part in units.items():
-        if part.kind != "res_high_po":
-            raise SizingError(f"{name} of the string {prefix} is a {part.kind}, not a res_high_po")
+        if part.kind != RESISTOR:
+            raise SizingError(f"{name} of the string {prefix} is a {part.kind}, not a {RESISTOR}")
     sizes = {(part.w, part.l) for part in units.values()}
     if len(sizes) != 1:
         raise SizingError(f"the units of {prefix} differ in size: {sorted(sizes)}")
