@@ -9,7 +9,8 @@ from .pixel import (DROOP_LIMIT, LATCH_CURRENT, QUENCH_BUDGET, RECHARGE_BUDGET, 
                     worst_check)
 from .pixel_report import write_pixel_report
 from .reference import reference_sizing
-from .reference_report import print_reference, write_reference_report
+from .reference_loops import reference_loops
+from .reference_report import print_loops, print_reference, write_reference_report
 from .report import write_report
 from .unit import MIN_MARGIN, predict_unit_current, unit_cell
 
@@ -73,9 +74,10 @@ def main():
         predicted = predict_unit_current("tt")
         pixel = pixel_sizing()
         reference = reference_sizing()
+        loops = reference_loops(reference)
         write_report(cell, mirror, predicted)
         write_pixel_report(pixel)
-        write_reference_report(reference)
+        write_reference_report(reference, loops)
     except SizingError as error:
         print(f"sizing: FAIL {error}", file=sys.stderr)
         return 1
@@ -89,6 +91,7 @@ def main():
           f"{predicted * 1e6:.2f} uA at tt")
     print_pixel(pixel)
     print_reference(reference)
+    print_loops(loops)
     print(f"sizing: wrote {REPORT.relative_to(ROOT)} in {time.monotonic() - started:.0f} s")
     return 0
 

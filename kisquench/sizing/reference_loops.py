@@ -18,8 +18,8 @@ OP_LIMIT = 0.01
 # break and sweep
 INDUCTOR = 1e9
 COUPLING = 1e3
-START = 1.0
-STOP = 1e9
+SWEEP_START = 1.0
+SWEEP_STOP = 1e9
 PER_DECADE = 50
 DATA = "loop.data"
 
@@ -47,6 +47,10 @@ class LoopPoint:
 
 
 # second-order loop
+
+# damping ratio 1, above which a second-order loop does not overshoot
+CRITICAL_MARGIN = math.degrees(math.atan(2 / math.sqrt(math.sqrt(5) - 2)))
+
 
 def damping_ratio(margin):
     """Damping of the second-order loop with this phase margin in degrees."""
@@ -113,7 +117,7 @@ def phase_margin(frequencies, gains):
 
 
 def sweep_points():
-    decades = math.log10(STOP / START)
+    decades = math.log10(SWEEP_STOP / SWEEP_START)
     return round(decades * PER_DECADE) + 1
 
 
@@ -198,7 +202,7 @@ def loop_deck(title, models, corner, drawn, netlist, net):
               "voutn outn ln 0", f"rln ln 0 {LOAD:g}"]
     inside = f"xsum.{drawn.reference}"
     point = ["op", f"let sink = {drawn.probe('XMSK', 'id')}"]
-    sweep = [f"ac dec {PER_DECADE} {START:g} {STOP:g}",
+    sweep = [f"ac dec {PER_DECADE} {SWEEP_START:g} {SWEEP_STOP:g}",
              f"let loop_gain = -v({inside}.{net.lower()}) / v({inside}.{net.lower()}_loop)",
              "set wr_singlescale", "set wr_vecnames", f"wrdata {DATA} loop_gain"]
     return lines + control((point, ["sink"]), (sweep, []))

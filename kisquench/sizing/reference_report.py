@@ -1,9 +1,14 @@
 """Sizing report of the summing reference."""
 
+from functools import partial
+
 from .kitmodels import RESISTORS
 from .ngspice import REPORT, SEVEN_CORNERS, TYPICAL, verdict
+from .pixel_report import run_name
 from .reference import (COPY_LIMIT, LOAD, RAMP, RIPPLE_LIMIT, SETTLE_LIMIT, STOP, TEMPERATURES, UNIT_TEMPERATURES,
                         UNIT_VOLTAGE, WINDOW, copy_margin, flattest, least_margin, sections, spread, worst_copy)
+from .reference_loops import (COUPLING, CRITICAL_MARGIN, INDUCTOR, LOOPS, MARGIN_LIMIT, OP_LIMIT, PER_DECADE,
+                              SIGN_LIMIT, SWEEP_START, SWEEP_STOP, least_loop_margin, loop_margin)
 from .report import table, volts, write_section
 from .summing_netlist import RESISTOR
 
@@ -37,7 +42,56 @@ def sweep_rows(sizing, kind):
     return rows
 
 
-def reference_lines(sizing):
+def power(value):
+    return f"{value:.0e}".replace("e+0", "e").replace("e+", "e")
+
+
+def loop_rows(loops):
+    rows = []
+    for corner in SEVEN_CORNERS:
+        for loop in LOOPS:
+            point = loops[(loop, corner.name)]
+            rows.append([corner.name, loop, f"{point.gain_db:.1f}", f"{point.crossing / 1e6:.2f}",
+                         f"{point.margin:.1f}", f"{point.overshoot * 100:.1f}", verdict(loop_margin(point))])
+    return rows
+
+
+def loop_lines(loops):
+    lines = ["Loop stability", "~~~~~~~~~~~~~~", "",
+             "The reference has two loops. The core loop runs from the amplifier's output OA through MD and the "
+             "pMOS bank back to the amplifier's inputs A and B. The copy loop is the servo that holds the twin's "
+             "drain Y at VBP, from VC through MCAS and back into MCY.",
+             "",
+             "Each loop is broken at a gate in a copy of the netlist, MD's for the core loop and MCAS's for the "
+             f"copy loop. A {power(INDUCTOR)} H inductor from the driving net (OA or VC) to the gate keeps the "
+             f"operating point, and a {power(COUPLING)} F capacitor drives the gate from an AC source of 1 V. The "
+             "loop gain is T = -v(OA) / v(gate), or the same with VC, from an AC sweep from "
+             f"{SWEEP_START:g} Hz to {SWEEP_STOP / 1e9:g} GHz at {PER_DECADE} points a decade, with "
+             "nominal resistors and the supplies of each corner. The operating point comes from ``op`` and must "
+             f"give a sink current within {OP_LIMIT * 100:g} % of the transient above, so that it is the working "
+             "state.",
+             "",
+             "The phase margin is 180 deg plus the phase of T, unwrapped from the lowest frequency and read "
+             "where the magnitude of T first falls through 1, interpolated in log frequency. A run fails when "
+             "the magnitude of T is not above 1 at the lowest frequency, when it never falls below 1, or when "
+             f"the phase at the lowest frequency is more than {SIGN_LIMIT:g} deg from 0, because the loop would "
+             f"then not be negative feedback. The margin must be at least {MARGIN_LIMIT:g} deg at every corner.",
+             "",
+             "The overshoot is that of a second-order loop with the same phase margin, from its damping ratio z "
+             "with PM = atan(2z / sqrt(sqrt(1 + 4z^4) - 2z^2)) and an overshoot of exp(-pi z / sqrt(1 - z^2)). "
+             f"It is zero from {CRITICAL_MARGIN:.1f} deg up, where z reaches 1. It is a prediction from the "
+             "margin alone, and no step of the reference is run here. The decks are under ``build/sizing/`` "
+             "with names that begin with ``reference_loop_``.",
+             ""]
+    lines += table(["corner", "loop", "gain at 1 Hz (dB)", "crossing (MHz)", "phase margin (deg)",
+                    "overshoot (%)", "result"], loop_rows(loops))
+    point, _ = least_loop_margin(loops.values())
+    lines += [f"The least phase margin is {point.margin:.1f} deg, for the {point.loop} loop at "
+              f"{point.corner.name}, which predicts an overshoot of {point.overshoot * 100:.1f} %.", ""]
+    return lines
+
+
+def reference_lines(sizing, loops):
     chains = sizing.drawn.chains
     count, w, l = chains["R2"]
     lines = [
@@ -52,8 +106,9 @@ def reference_lines(sizing):
         "than one DC solution and an operating point can settle on a wrong one. A run fails when the sink "
         f"current or the OUTP current moves by more than {SETTLE_LIMIT * 100:g} % from the microsecond before, "
         f"when the sink current swings by more than {RIPPLE_LIMIT * 100:g} % in the last microsecond, or when "
-        "VBP is outside 0 V to VDD. The decks are under ``build/sizing/`` with names that begin with "
-        "``reference_``.",
+        "VBP is outside 0 V to VDD. The loop margins at the end of the section come from AC runs instead. The "
+        f"figures in this section come from the run on {run_name()}. The decks are under ``build/sizing/`` "
+        "with names that begin with ``reference_``.",
         "",
         "Resistor unit",
         "~~~~~~~~~~~~~",
@@ -99,7 +154,8 @@ def reference_lines(sizing):
     lines += ["Copy into VBP", "~~~~~~~~~~~~~", "",
               "The servo holds the twin MTW's drain at VBP, so the sink MSK copies the twin's current. The copy "
               f"error is the sink current over the twin current, less one, and must stay within "
-              f"{COPY_LIMIT * 100:g} % at the four checked corners and at each resistor corner. The margin is the sink's V_DS - V_DSAT as ngspice reports it.", ""]
+              f"{COPY_LIMIT * 100:g} % at the four checked corners and at each resistor corner. The margin is "
+              "the sink's V_DS - V_DSAT as ngspice reports it.", ""]
     rows = []
     for point in sizing.copy_points():
         rows.append([point.corner.name, point.resistor, micro(point.sink),
@@ -125,12 +181,12 @@ def reference_lines(sizing):
               f"and the whole output gives {micro(typical.unit)} uA. The test "
               "``tests/test_sizing_reference.py`` runs its own transient of the drawn ``summing`` cell and "
               "needs the unit current to agree with the prediction within 10 %.", ""]
-    return lines
+    return lines + loop_lines(loops)
 
 
-def write_reference_report(sizing, path=REPORT):
+def write_reference_report(sizing, loops, path=REPORT):
     """Replace the reference section at the end of the report with a new one."""
-    write_section(path, HEADING, reference_lines, sizing)
+    write_section(path, HEADING, partial(reference_lines, loops=loops), sizing)
 
 
 def print_reference(sizing):
@@ -170,3 +226,12 @@ def print_reference(sizing):
     typical = sizing.at_corner(TYPICAL)
     print(f"sizing: reference predicted unit current {micro(sizing.predicted)} uA at tt from the sink's "
           f"{micro(typical.sink)} uA, whole output {micro(typical.unit)} uA")
+
+
+def print_loops(loops):
+    for point in loops.values():
+        print(f"sizing: reference {point.loop} loop at {point.corner.name}: gain {point.gain_db:.1f} dB, crossing "
+              f"{point.crossing / 1e6:.2f} MHz, phase margin {point.margin:.1f} deg, predicted overshoot "
+              f"{point.overshoot * 100:.1f} %, {verdict(loop_margin(point))}")
+    point, margin = least_loop_margin(loops.values())
+    print(f"sizing: reference least phase margin {point.margin:.1f} deg ({point.label}), {verdict(margin)}")
