@@ -1,22 +1,25 @@
 * Summing output unit steps over a thermometer code
 
-* ramp both supplies from 0 V
-* A DC operating point of the reference can converge to a false solution, so every run starts
-* with all supplies at 0 V and lets the start-up circuit bring the reference up, which takes
-* about 4 us.
-VDD vdd 0 PWL(0 0 1u {vdd})
-VDDH vddh 0 PWL(0 0 1u {vddh})
+* supplies at their DC levels
+VDD vdd 0 {vdd}
+VDDH vddh 0 {vddh}
 VSS vss 0 0
 
-* step the code up by one unit every 0.5 us from 6 us
-VD0 d0 0 PWL(0 0 6.5u 0 6.501u {vdd})
-VD1 d1 0 PWL(0 0 7.0u 0 7.001u {vdd})
-VD2 d2 0 PWL(0 0 7.5u 0 7.501u {vdd})
-VD3 d3 0 PWL(0 0 8.0u 0 8.001u {vdd})
-VD4 d4 0 PWL(0 0 8.5u 0 8.501u {vdd})
-VD5 d5 0 PWL(0 0 9.0u 0 9.001u {vdd})
-VD6 d6 0 PWL(0 0 9.5u 0 9.501u {vdd})
-VD7 d7 0 PWL(0 0 10.0u 0 10.001u {vdd})
+* start the reference from its operating point
+* A plain DC operating point can converge to the reference's false solution. These nodesets place
+* it on the working state, so the run needs no supply ramp.
+.nodeset v(xdut.xref.a)=0.7 v(xdut.xref.b)=0.7 v(xdut.xref.oa)=1.05 v(xdut.xref.x)=1.24 v(xdut.xref.vc)=1.1
+.nodeset v(xdut.xref.pg)={vddh-1.4} v(xdut.xref.cg)={vddh-2.3} v(xdut.xref.su)={vddh-0.1} v(xdut.vbp)=0.6
+
+* step the code up by one unit every 0.5 us from 1 us
+VD0 d0 0 PWL(0 0 1.0u 0 1.001u {vdd})
+VD1 d1 0 PWL(0 0 1.5u 0 1.501u {vdd})
+VD2 d2 0 PWL(0 0 2.0u 0 2.001u {vdd})
+VD3 d3 0 PWL(0 0 2.5u 0 2.501u {vdd})
+VD4 d4 0 PWL(0 0 3.0u 0 3.001u {vdd})
+VD5 d5 0 PWL(0 0 3.5u 0 3.501u {vdd})
+VD6 d6 0 PWL(0 0 4.0u 0 4.001u {vdd})
+VD7 d7 0 PWL(0 0 4.5u 0 4.501u {vdd})
 
 xdut d0 d1 d2 d3 d4 d5 d6 d7 outp outn vdd vddh vss summing
 
@@ -32,7 +35,7 @@ routn outn 0 300
 * settled OUTP current. Its code means still agreed with Gear's within 0.01 uA on the first tt
 * sample, and a 2 ns step gave the same figures as 10 ns.
 .option method=gear
-.tran 10n 10.5u
+.tran 10n 5u
 
 .control
 set num_threads=1

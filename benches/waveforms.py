@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-# The summing reference's start-up settles within about 4 us, so no level is read before this.
-SETTLE_S = 6e-6
+# The benches start from the reference's operating point, yet at ff_hot the eight-unit OUTP current starts
+# about 20 ppm high and is within 2 ppm only from 0.5 us, so no level is read before then.
+SETTLE_S = 0.5e-6
 
 
 class Parser(argparse.ArgumentParser):

@@ -49,11 +49,11 @@ def test_integral_against_hand():
 
 
 def test_no_level_before_settling():
-    print("waveforms: a level read from 5.9 us")
+    print("waveforms: a level read from 0.499 us")
     time = np.array([0.0, 10e-6])
     with pytest.raises(ValueError):
-        waveforms.mean(time, time, 5.9e-6, 6.5e-6)
-    assert waveforms.mean(time, time, 6e-6, 7e-6) == pytest.approx(6.5e-6, rel=1e-12)
+        waveforms.mean(time, time, 0.499e-6, 1e-6)
+    assert waveforms.mean(time, time, 0.5e-6, 1.5e-6) == pytest.approx(1e-6, rel=1e-12)
 
 
 def test_cases_match_their_generator(tmp_path):
@@ -119,14 +119,14 @@ def test_glitch_least_step():
 @pytest.mark.parametrize("case, vout", [("compliance_past", 0.70), ("compliance_inside", 0.75),
                                         ("compliance_never", 1.2)])
 def test_compliance_against_hand(case, vout):
-    # The held current averages 800.2 uA from 6 us. The first case leaves the band by 1.01 % low at
+    # The held current averages 800.2 uA from 0.5 us. The first case leaves the band by 1.01 % low at
     # 0.75 V and comes back, and the second stays 0.99 % low at 0.75 V and leaves 1.01 % high at 0.8 V.
     assert measured("compliance", case)["vout_v"] == pytest.approx(vout, abs=1e-9)
 
 
 def test_compliance_exit_on_the_first_step():
     print("compliance: current 2 % low at the first swept voltage")
-    time = np.array([6.0, 6.5, 7.0, 8.0]) * 1e-6
+    time = np.array([0.5, 1.0, 1.5, 2.5]) * 1e-6
     voltage = np.array([0.0, 0.0, 0.6, 1.2])
     current = np.array([800, 800, 784, 800]) * 1e-6
     assert compliance.compliance_v(time, voltage, current) == 0.0

@@ -43,18 +43,21 @@ def triangle(crossing, charge, start):
 
 def glitch_current(low, high, rise_extras, fall_extras):
     """D3 and OUTP current with a 100 ps ramp centred 0.1 ns after each D3 edge, and the extras on top."""
-    drive = [(0, 0), (6.3 * US, 0), (6.3 * US + 0.05 * NS, 1.8), (6.6 * US, 1.8), (6.6 * US + 0.05 * NS, 0),
-             (6.8 * US, 0)]
-    steps = [(0, 0), (3 * US, 900 * UA), (6 * US, low * UA)]
+    drive = [(0, 0), (0.8 * US, 0), (0.8 * US + 0.05 * NS, 1.8), (1.1 * US, 1.8), (1.1 * US + 0.05 * NS, 0),
+             (1.3 * US, 0)]
+    steps = [(0, 0), (0.25 * US, 900 * UA), (0.5 * US, low * UA)]
     extras = []
-    for edge, (before, after), charges in ((6.3 * US, (low, high), rise_extras), (6.6 * US, (high, low), fall_extras)):
+    for edge, (before, after), charges in ((0.8 * US, (low, high), rise_extras), (1.1 * US, (high, low), fall_extras)):
         crossing = edge + 0.1 * NS
         steps += [(crossing - 0.05 * NS, before * UA), (crossing + 0.05 * NS, after * UA)]
         extras += [triangle(crossing, charge, start) for charge, start in charges]
-    steps.append((6.8 * US, low * UA))
+    steps.append((1.3 * US, low * UA))
 
     # add the triangles to the steps on one time grid
-    times = sorted({time for time, _ in drive + steps} | {time for corners in extras for time, _ in corners})
+    # Times are rounded to 0.1 fs before merging, because the same corner reached by two sums can differ
+    # in its last bits and would be written twice.
+    corners = drive + steps + [corner for triangle_corners in extras for corner in triangle_corners]
+    times = sorted({round(time, 16) for time, _ in corners})
     rows = []
     for time in times:
         current = interpolate(steps, time) + sum(interpolate(corners, time) for corners in extras)
@@ -71,9 +74,9 @@ def interpolate(corners, time):
 
 
 def mismatch_rows(currents):
-    rows = [(0, 0, 0), (3 * US, 0, 900 * UA), (6 * US, 0, currents[0] * UA)]
+    rows = [(0, 0, 0), (0.25 * US, 0, 900 * UA), (0.5 * US, 0, currents[0] * UA)]
     for code, current in enumerate(currents):
-        start = 6 * US + 0.5 * US * code
+        start = 0.5 * US + 0.5 * US * code
         end = start + 0.5 * US
         if code:
             # settle from an overshoot outside the averaged end
@@ -83,11 +86,12 @@ def mismatch_rows(currents):
 
 
 def compliance_rows(fractions):
-    # hold 0 V with a mean of 800.2 uA from 6 us, after a start-up surge
-    rows = [(0, 0, 0), (3 * US, 0, 900 * UA), (6 * US, 0, 800 * UA), (6.2 * US, 0, 801 * UA), (6.5 * US, 0, 799 * UA)]
+    # hold 0 V with a mean of 800.2 uA from 0.5 us, after a start-up surge
+    rows = [(0, 0, 0), (0.25 * US, 0, 900 * UA), (0.5 * US, 0, 800 * UA), (0.7 * US, 0, 801 * UA),
+            (1.0 * US, 0, 799 * UA)]
     for step in range(1, 25):
         voltage = round(0.05 * step, 2)
-        rows.append((6.5 * US + 0.5 * US * step, voltage, HELD_UA * fractions.get(voltage, 1) * UA))
+        rows.append((1.0 * US + 0.5 * US * step, voltage, HELD_UA * fractions.get(voltage, 1) * UA))
     return rows
 
 
