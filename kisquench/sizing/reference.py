@@ -228,7 +228,7 @@ class ReferenceSizing:
         return self.point(corner.section, corner.temp, resistor)
 
     def copy_points(self):
-        return [self.at_corner(corner, resistor) for corner in CORNERS for resistor in RESISTORS]
+        return [self.at_corner(corner, resistor) for corner in (TYPICAL,) + CORNERS for resistor in RESISTORS]
 
 
 def reference_sizing():
@@ -265,7 +265,7 @@ def _reference_sizing(library, netlist_stamp):
     for section in sections():
         for temp in TEMPERATURES:
             corners[(section, temp, "nom")] = sweep_corner(section, temp)
-    for corner in CORNERS:
+    for corner in (TYPICAL,) + CORNERS:
         for resistor in RESISTORS:
             corners[(corner.section, corner.temp, resistor)] = sweep_corner(corner.section, corner.temp)
     print(f"sizing: reference, {len(corners)} transients of the whole summing output", flush=True)

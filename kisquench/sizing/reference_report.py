@@ -154,7 +154,7 @@ def reference_lines(sizing, loops):
     lines += ["Copy into VBP", "~~~~~~~~~~~~~", "",
               "The servo holds the twin MTW's drain at VBP, so the sink MSK copies the twin's current. The copy "
               f"error is the sink current over the twin current, less one, and must stay within "
-              f"{COPY_LIMIT * 100:g} % at the four checked corners and at each resistor corner. The margin is "
+              f"{COPY_LIMIT * 100:g} % at tt and the four extreme corners, at each resistor corner. The margin is "
               "the sink's V_DS - V_DSAT as ngspice reports it.", ""]
     rows = []
     for point in sizing.copy_points():
