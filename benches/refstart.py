@@ -41,8 +41,8 @@ def final_unit(time, unit):
     if late * 1e6 < LEAST_UNIT_UA:
         raise ValueError(f"the unit current ends at {late * 1e6:.3f} uA, under {LEAST_UNIT_UA:g} uA, "
                          "so the reference has not started")
-    if abs(late / early - 1) > DRIFT_LIMIT:
-        raise ValueError(f"the unit current moves by {(late / early - 1) * 100:+.3f} % over the last "
+    if abs(late - early) > DRIFT_LIMIT * abs(early):
+        raise ValueError(f"the unit current moves from {early * 1e6:.3f} to {late * 1e6:.3f} uA over the last "
                          f"{FINAL_S * 1e6:g} us, so it has not settled")
     return (early + late) / 2
 
