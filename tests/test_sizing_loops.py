@@ -3,10 +3,11 @@
 import cmath
 import math
 import subprocess
+import sys
 
 import pytest
 
-from kisquench.sizing import ngspice, reference_loops, summing_netlist
+from kisquench.sizing import ngspice, reference_loops, reference_steps, summing_netlist
 
 FREQUENCIES = [10 ** (k / 50) for k in range(451)]
 
@@ -188,3 +189,100 @@ def test_drawn_loops_at_tt():
         print(f"test_sizing_loops: {loop} loop {found.gain_db:.1f} dB, {found.crossing / 1e6:.2f} MHz, "
               f"{found.margin:.1f} deg")
         assert ngspice.check_margin(reference_loops.loop_margin(found))
+
+
+# prediction against the loop testbench
+
+GOOD_FIGURES = """loop: 4566 samples up to 9.0000 us
+unit_vddh_rise_pct = 20.1
+unit_overshoot_pct = 20.1
+vbp_overshoot_pct = 19.8
+overshoot_pct = 20.1
+"""
+
+
+def step(margin, bench, drawn=False):
+    capacitor = ngspice.Mos("nfet_g5v0d10v5", 60, 10, 4)
+    return reference_steps.StepPoint(capacitor, drawn, point(margin), bench, bench)
+
+
+@pytest.mark.parametrize("measured, passes", [
+    (0.2994, True), (0.3006, False), (0.1334, True), (0.1332, False), (0.20, True),
+])
+def test_agreement_at_the_factor(measured, passes):
+    print(f"test_sizing_loops: testbench overshoot {measured * 100:.2f} % against a predicted 20 %")
+    assert reference_steps.agrees(0.20, measured) is passes
+
+
+def test_agreement_needs_figures():
+    print("test_sizing_loops: predictions at or under 10 % and overshoots that are not numbers")
+    for predicted, measured in ((0.10, 0.10), (0.05, 0.06), (0.0, 0.0), (0.2, math.nan), (0.2, -0.1),
+                                (math.inf, 0.2), (0.2, None)):
+        with pytest.raises(ngspice.SizingError):
+            reference_steps.agrees(predicted, measured)
+
+
+def test_step_verdicts():
+    print("test_sizing_loops: verdicts of smaller MKs and of the drawn one")
+    predicted = reference_loops.predicted_overshoot(46.8)
+    inside, above, below = step(46.8, predicted * 1.45), step(46.8, predicted * 1.55), step(46.8, predicted / 1.55)
+    assert reference_steps.step_result(inside) == "PASS"
+    assert reference_steps.step_result(above) == "FAIL" and reference_steps.step_result(below) == "FAIL"
+    assert reference_steps.step_result(step(67.2, 0.3, drawn=True)) == "-"
+    assert reference_steps.step_result(step(70.0, 0.03)) == "FAIL"
+    reference_steps.check_steps([inside, step(67.2, 0.3, drawn=True)])
+    for points in ([inside, below], [step(67.2, 0.005, drawn=True)], []):
+        with pytest.raises(ngspice.SizingError):
+            reference_steps.check_steps(points)
+
+
+def test_read_figures():
+    print("test_sizing_loops: the loop testbench's figures read back, and garbled ones")
+    assert reference_steps.read_figures(GOOD_FIGURES, "good") == pytest.approx(
+        {"unit_overshoot_pct": 0.201, "overshoot_pct": 0.201})
+    lines = GOOD_FIGURES.splitlines()
+    cases = {
+        "empty": "",
+        "no_count": "\n".join(lines[1:]),
+        "no_overshoot": "\n".join(lines[:-1]),
+        "no_unit": "\n".join(lines[:2] + lines[3:]),
+        "twice": GOOD_FIGURES + "overshoot_pct = 20.1\n",
+        "word": GOOD_FIGURES.replace("overshoot_pct = 20.1", "overshoot_pct = high"),
+        "nan": GOOD_FIGURES.replace("overshoot_pct = 20.1", "overshoot_pct = nan"),
+        "negative": GOOD_FIGURES.replace("unit_overshoot_pct = 20.1", "unit_overshoot_pct = -2"),
+        "unit": GOOD_FIGURES.replace("overshoot_pct = 20.1", "overshoot_pct = 20.1 %"),
+        "stray_line": GOOD_FIGURES + "Traceback (most recent call last):\n",
+    }
+    for case, text in cases.items():
+        with pytest.raises(ngspice.SizingError):
+            reference_steps.read_figures(text, case)
+
+
+def test_post_script_failures(tmp_path):
+    print("test_sizing_loops: post scripts that fail, print garbage or find no waveform")
+    waveform = tmp_path / "loop.data"
+    waveform.write_text("time\n")
+    good = tmp_path / "good.py"
+    good.write_text(f"print({GOOD_FIGURES!r}, end='')\n")
+    assert reference_steps.bench_figures(waveform, good)["overshoot_pct"] == pytest.approx(0.201)
+    for name, body in (("exits.py", f"import sys\nprint({GOOD_FIGURES!r})\nsys.exit(1)\n"),
+                       ("garbage.py", "print('loop: 3 samples')\nprint('overshoot_pct: 20')\n"),
+                       ("silent.py", "")):
+        script = tmp_path / name
+        script.write_text(body)
+        with pytest.raises(ngspice.SizingError):
+            reference_steps.bench_figures(waveform, script)
+    with pytest.raises(ngspice.SizingError, match="exited"):
+        reference_steps.bench_figures(tmp_path / "absent.data")
+
+
+def test_resized_netlist():
+    print("test_sizing_loops: MK redrawn at 60/10 um with four fingers, and netlists where it cannot be")
+    capacitor = ngspice.Mos("nfet_g5v0d10v5", 60, 10, 4)
+    lines = reference_steps.resized_netlist(NETLIST, capacitor).splitlines()
+    assert lines[3] == "XMK VSS OA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=60 nf=4 m=1"
+    assert lines[:3] + lines[4:] == NETLIST.splitlines()[:3] + NETLIST.splitlines()[4:]
+    for text in (NETLIST.replace("XMK", "XMJ"), NETLIST.replace("XMD", "XMK"), NETLIST.replace(" nf=2", ""),
+                 NETLIST.replace(".subckt summing_reference", ".subckt summing_unit")):
+        with pytest.raises(ngspice.SizingError):
+            reference_steps.resized_netlist(text, capacitor)

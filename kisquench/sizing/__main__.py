@@ -10,7 +10,8 @@ from .pixel import (DROOP_LIMIT, LATCH_CURRENT, QUENCH_BUDGET, RECHARGE_BUDGET, 
 from .pixel_report import write_pixel_report
 from .reference import reference_sizing
 from .reference_loops import reference_loops
-from .reference_report import print_loops, print_reference, write_reference_report
+from .reference_report import print_loops, print_reference, print_steps, write_reference_report
+from .reference_steps import check_steps, reference_steps
 from .report import write_report
 from .unit import MIN_MARGIN, predict_unit_current, unit_cell
 
@@ -75,9 +76,10 @@ def main():
         pixel = pixel_sizing()
         reference = reference_sizing()
         loops = reference_loops(reference)
+        steps = reference_steps(reference)
         write_report(cell, mirror, predicted)
         write_pixel_report(pixel)
-        write_reference_report(reference, loops)
+        write_reference_report(reference, loops, steps)
     except SizingError as error:
         print(f"sizing: FAIL {error}", file=sys.stderr)
         return 1
@@ -92,7 +94,15 @@ def main():
     print_pixel(pixel)
     print_reference(reference)
     print_loops(loops)
+    print_steps(steps)
     print(f"sizing: wrote {REPORT.relative_to(ROOT)} in {time.monotonic() - started:.0f} s")
+
+    # judge the steps after the report, so that it shows the failing size
+    try:
+        check_steps(steps)
+    except SizingError as error:
+        print(f"sizing: FAIL {error}", file=sys.stderr)
+        return 1
     return 0
 
 

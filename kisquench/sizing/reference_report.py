@@ -9,6 +9,7 @@ from .reference import (COPY_LIMIT, LOAD, RAMP, RIPPLE_LIMIT, SETTLE_LIMIT, STOP
                         UNIT_VOLTAGE, WINDOW, copy_margin, flattest, least_margin, sections, spread, worst_copy)
 from .reference_loops import (COUPLING, CRITICAL_MARGIN, INDUCTOR, LOOPS, MARGIN_LIMIT, OP_LIMIT, PER_DECADE,
                               SIGN_LIMIT, SWEEP_START, SWEEP_STOP, least_loop_margin, loop_margin)
+from .reference_steps import AGREEMENT, LEAST_PREDICTION, step_result
 from .report import table, volts, write_section
 from .summing_netlist import RESISTOR
 
@@ -56,7 +57,7 @@ def loop_rows(loops):
     return rows
 
 
-def loop_lines(loops):
+def loop_lines(loops, steps):
     lines = ["Loop stability", "~~~~~~~~~~~~~~", "",
              "The reference has two loops. The core loop runs from the amplifier's output OA through MD and the "
              "pMOS bank back to the amplifier's inputs A and B. The copy loop is the servo that holds the twin's "
@@ -80,18 +81,60 @@ def loop_lines(loops):
              "The overshoot is that of a second-order loop with the same phase margin, from its damping ratio z "
              "with PM = atan(2z / sqrt(sqrt(1 + 4z^4) - 2z^2)) and an overshoot of exp(-pi z / sqrt(1 - z^2)). "
              f"It is zero from {CRITICAL_MARGIN:.1f} deg up, where z reaches 1. It is a prediction from the "
-             "margin alone, and no step of the reference is run here. The decks are under ``build/sizing/`` "
-             "with names that begin with ``reference_loop_``.",
+             "margin alone, and the subsection below compares it with steps of the whole cell at tt. The decks "
+             "are under ``build/sizing/`` with names that begin with ``reference_loop_``.",
              ""]
     lines += table(["corner", "loop", "gain at 1 Hz (dB)", "crossing (MHz)", "phase margin (deg)",
                     "overshoot (%)", "result"], loop_rows(loops))
     point, _ = least_loop_margin(loops.values())
     lines += [f"The least phase margin is {point.margin:.1f} deg, for the {point.loop} loop at "
               f"{point.corner.name}, which predicts an overshoot of {point.overshoot * 100:.1f} %.", ""]
-    return lines
+    return lines + step_lines(steps)
 
 
-def reference_lines(sizing, loops):
+def ratio_text(point):
+    return f"{point.bench / point.predicted:.2f}" if point.predicted > 0 else "-"
+
+
+def step_rows(steps):
+    rows = []
+    for point in steps:
+        capacitor = point.capacitor
+        size = f"{capacitor.label}, nf={capacitor.nf}" + (", drawn" if point.drawn else "")
+        rows.append([size, f"{point.loop.margin:.1f}", f"{point.predicted * 100:.1f}", f"{point.unit * 100:.1f}",
+                     f"{point.bench * 100:.1f}", ratio_text(point), step_result(point)])
+    return rows
+
+
+def step_lines(steps):
+    title = "Steps against the prediction"
+    lines = [title, "^" * len(title), "",
+             "The prediction is checked against sign-off's ``loop`` testbench, which steps the whole ``summing`` "
+             "cell from outside with D0 edges and 100 mV steps of VDDH. Its overshoot is the largest ratio of a "
+             "ringing lobe to the lobe before it, taken on the unit current and on VBP, and the larger of the two "
+             "is compared. The script runs the testbench and the core loop's AC break at tt on copies of the "
+             "netlist in which MK is drawn as designed and at two smaller sizes, which lower the margin on purpose.",
+             "",
+             f"For each smaller MK the predicted overshoot must be above {LEAST_PREDICTION * 100:g} %, and the "
+             f"testbench's overshoot must be within a factor of {AGREEMENT:g} of it either way. The drawn MK is "
+             "shown without a verdict, because a ratio of two overshoots of a few percent says little. The decks "
+             "are under ``build/sizing/`` with names that begin with ``reference_step_``.",
+             ""]
+    lines += table(["MK W/L (um)", "phase margin (deg)", "predicted (%)", "unit current (%)", "testbench (%)",
+                    "ratio", "result"], step_rows(steps))
+    smaller = [point for point in steps if not point.drawn]
+    drawn = [point for point in steps if point.drawn]
+    ratios = " and ".join(ratio_text(point) for point in smaller)
+    inside = "within" if all(step_result(point) == "PASS" for point in smaller) else "not within"
+    sentence = (f"For the smaller MKs the testbench gives {ratios} times the predicted overshoot, {inside} the "
+                f"factor of {AGREEMENT:g}")
+    for point in drawn:
+        sentence += (f", and with the drawn MK it gives {point.bench * 100:.1f} % against a predicted "
+                     f"{point.predicted * 100:.1f} %")
+    return lines + [sentence + ".", ""]
+
+
+def reference_lines(sizing, loops, steps):
     chains = sizing.drawn.chains
     count, w, l = chains["R2"]
     lines = [
@@ -106,7 +149,8 @@ def reference_lines(sizing, loops):
         "than one DC solution and an operating point can settle on a wrong one. A run fails when the sink "
         f"current or the OUTP current moves by more than {SETTLE_LIMIT * 100:g} % from the microsecond before, "
         f"when the sink current swings by more than {RIPPLE_LIMIT * 100:g} % in the last microsecond, or when "
-        "VBP is outside 0 V to VDD. The loop margins at the end of the section come from AC runs instead. The "
+        "VBP is outside 0 V to VDD. The loop margins at the end of the section come from AC runs instead, "
+        "and their check from steps in sign-off's ``loop`` testbench. The "
         f"figures in this section come from the run on {run_name()}. The decks are under ``build/sizing/`` "
         "with names that begin with ``reference_``.",
         "",
@@ -181,12 +225,12 @@ def reference_lines(sizing, loops):
               f"and the whole output gives {micro(typical.unit)} uA. The test "
               "``tests/test_sizing_reference.py`` runs its own transient of the drawn ``summing`` cell and "
               "needs the unit current to agree with the prediction within 10 %.", ""]
-    return lines + loop_lines(loops)
+    return lines + loop_lines(loops, steps)
 
 
-def write_reference_report(sizing, loops, path=REPORT):
+def write_reference_report(sizing, loops, steps, path=REPORT):
     """Replace the reference section at the end of the report with a new one."""
-    write_section(path, HEADING, partial(reference_lines, loops=loops), sizing)
+    write_section(path, HEADING, partial(reference_lines, loops=loops, steps=steps), sizing)
 
 
 def print_reference(sizing):
@@ -235,3 +279,10 @@ def print_loops(loops):
               f"{point.overshoot * 100:.1f} %, {verdict(loop_margin(point))}")
     point, margin = least_loop_margin(loops.values())
     print(f"sizing: reference least phase margin {point.margin:.1f} deg ({point.label}), {verdict(margin)}")
+
+
+def print_steps(steps):
+    for point in steps:
+        print(f"sizing: reference step {point.label} at tt: phase margin {point.loop.margin:.1f} deg, predicted "
+              f"overshoot {point.predicted * 100:.1f} %, testbench {point.bench * 100:.1f} % (unit current "
+              f"{point.unit * 100:.1f} %), ratio {ratio_text(point)}, {step_result(point)}")
