@@ -57,35 +57,41 @@ The core is a Banba reference. The pnp Q1 (pnp_05v5, 3.4 um square) sits at node
 
    I = V_BE / R1 + dV_BE / R2
 
-with dV_BE = (kT/q) ln 8. Every resistor is a string of res_xhigh_po units of 1.41/5 um, about 7.4 kohm each at the typical corner. R1A has six units, R1B five and R2 sixteen. The ratio sets the temperature coefficient. The poly resistor falls by about 0.25 % per K (the tc1 of the kit's model card) and V_BE by about 0.28 % per K of its value (about 2 mV per K on 0.7 V, by hand), so only a small dV_BE term is needed. With the kit's resistor temperature coefficient the current is flattest between 40 C and 85 C, the neighbouring pair of the sizing report's sweep with the least change (``python -m kisquench.sizing`` on commit f1bfa8e).
+with dV_BE = (kT/q) ln 8. Every core resistor is a string of res_high_po units of 0.69/3.1 um, about 1.99 kohm each at tt and 27 C. R1A has 44 units, R1B 37 and R2 3. res_high_po rises by about 0.05 % per K, and ngspice simulates that coefficient, so the sizing runs and sign-off see the same resistor. V_BE falls by about 2 mV per K, so the two terms share the current about evenly, and the ratio of R1B to R2 sets the temperature coefficient. R1B was chosen from sweeps of the unit count, and the unit length then set the current to 100 uA. The sizing report gives the current over temperature at each model section, with a spread of 1.0 % to 1.2 % from -40 C to 125 C.
 
-R1A is one unit longer than R1B on purpose. Below the current where the pnps conduct, A and B would otherwise both be I R1 and the amplifier would see no difference, so any offset could hold the core at a low current. With R1A longer, A stays above B there, and the loop drives the current up until Q1 conducts.
+R1A is 1.2 times R1B on purpose. Below the current where the pnps conduct, A and B would otherwise both be I R1 and the amplifier would see no difference, so any offset could hold the core at a low current. With R1A longer, A stays above B there, and the loop drives the current up until Q1 conducts.
 
-The amplifier is a thick pMOS pair (MIA, MIB, 20/4 um) with ten resistor units of degeneration on each side and an nMOS mirror load. Its output OA drives MD, which sets the current of the bank's diode leg. The 60/20 um thick nMOS MK on OA gives the loop at least 52 degrees of phase margin at every corner, in AC runs of the loop broken at MD's gate. Those runs were made while sizing and are not kept in the repository, so no committed bench checks the loop's stability yet. In a transient made while sizing, without MK and the degeneration, the loop oscillated with a period of about 18 us.
+The amplifier is a thick pMOS pair (MIA, MIB, 40/8 um) with an nMOS mirror load and no degeneration. Its output OA drives MD, which sets the current of the bank's diode leg. The 120/10 um thick nMOS MK on OA sets the dominant pole. Because half the current is the dV_BE term, an offset between A and B moves the current by about 0.9 % per mV, so the pair is large and has no degeneration, which would multiply the load's offset. The bank legs into A and B are the other large term of the reference's mismatch. These sensitivities come from operating points with a 1 mV source in series with each gate, run while sizing and not kept in the repository.
 
 Bank
 ~~~~
 
-The bank is a low-voltage cascode of pfet_g5v0d10v5 devices of 20/4 um with four fingers. The diode leg passes its current through RC (six units) from PG to CG, so the cascode gates sit about 0.9 V below the source gates. One leg each feeds A and B, and five legs feed the copy.
+The bank is a low-voltage cascode of pfet_g5v0d10v5 devices of 10/4 um with two fingers. The diode leg passes its current through RC (eight res_high_po units of 0.69/10 um) from PG to CG, so the cascode gates sit about 0.85 V below the source gates. One leg each feeds A and B, and five legs feed the copy. Shorter bank devices would raise the pole at PG and speed up the loop, but with a 10/2 um bank the total current spread by about 2.5 % (sigma over 60 samples at tt) against 1.6 % at 10/4 um, in runs made while sizing and not kept.
 
 The plan placed the stacked-diode cascode mirror primitive (``cascode_mirror``) here. With two diodes in series its input node sits at VDDH minus two V_SG, about 0.6 V at ss -40 C with VDDH at 3.0 V, below the 0.8 V that node A needs there, so the bank takes the primitive's devices in the low-voltage form instead. The primitive remains a cell of its own.
 
 Start-up
 ~~~~~~~~
 
-MS1 copies the bank current into SU against the long pull-down MS2. While the bank is off, SU is low and MS3 pulls OA up, which turns MD and the bank on. Once the bank carries about half its current, SU rises to VDDH and MS3 is off.
+MS1 copies the bank current into SU against the long pull-down MS2. While the bank is off, SU is low and MS3 (0.5/8 um) pulls OA up, which turns MD and the bank on. Once the bank carries a few percent of its current, SU rises to VDDH and MS3 is off. MS3 is weak on purpose. A stronger pull-up charged OA well past its final value, and the amplifier then took over a microsecond to bring it back.
+
+The ``refstart`` bench ramps one supply from 0 V over 1 us and then the other, in both orders, and prints the time from the later supply at 90 % to the unit current staying within 2 % of its final value. It fails a run in which the unit current ends under 50 uA, because then the reference has not started.
+
+The other summing benches start from the reference's operating point, with ``.nodeset`` on its labelled nets, instead of ramping the supplies and waiting. At ss_cold the figures of ``mismatch``, ``glitch`` and ``compliance`` agree with the ramped start within 0.001 %, and the ``mismatch`` figures of ten samples at tt within 0.004 % (``signoff sim`` of the old and new decks on the netlist of commit f020c17).
 
 Copy into the 1.8 V domain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The five output legs feed 100 uA into node X. X is the gate of the twin MTW and of the sink MSK, two equal thick nMOS of 40/4 um. The sink's drain is VBP, which sits near 0.3 V at ss -40 C, so a plain mirror whose twin sits at V_DS = V_GS would copy 5 % to 16 % low. The native nMOS MCAS (nfet_05v0_nvt, 10/1 um) between X and the twin's drain Y instead holds Y at VBP. The small amplifier MCV/MCY with its thick pMOS pair compares Y with VBP and drives MCAS's gate, and MCC sets its dominant pole, for about 87 degrees of phase margin in the same kind of AC run, also not kept. A native device is used because its gate must sit only a few hundred mV above Y, which the amplifier's output can reach at every corner.
+The five output legs feed 100 uA into node X. X is the gate of the twin MTW and of the sink MSK, two equal thick nMOS of 40/4 um. The sink's drain is VBP, which sits near 0.32 V at ss -40 C, so a plain mirror whose twin sits at V_DS = V_GS would copy 5 % to 16 % low. The native nMOS MCAS (nfet_05v0_nvt, 10/1 um) between X and the twin's drain Y instead holds Y at VBP. The small amplifier MCV/MCY with its thick pMOS pair compares Y with VBP and drives MCAS's gate, and MCC sets its dominant pole. A native device is used because its gate must sit only a few hundred mV above Y, which the amplifier's output can reach at every corner.
 
-What the simulator sees
------------------------
+The sink runs at the edge of saturation at ss -40 C, where VBP is lowest. The sizing report gives its V_DS and V_DSAT side by side with the twin's at tt and the four extreme corners, at each resistor corner. The copy still holds where the sink drops out of saturation, because the twin's drain follows the sink's. A wider sink would leave MCAS without drain voltage at ff 125 C, where VBP rises to about 0.93 V.
 
-ngspice ignores the kit's temperature coefficient of the res_xhigh_po body, whose model is a behavioural resistor. Sign-off therefore simulates every res_xhigh_po as if it did not change with temperature. With the kit's coefficient restored, the reference is flat within about 2.5 % from -40 C to 125 C. As sign-off sees it, the current rises by about 15 % at -40 C and falls by about 24 % at 125 C. ``doc/sizing.rst`` prints both for every corner. The rows on the summing output itself run at the typical corner, where the two agree.
+Loops
+~~~~~
 
-The sink runs at the edge of saturation at ss -40 C, where VBP is near 0.31 V. The sizing report gives its margin as +27 mV with the kit's resistor coefficient, and as -17 mV as sign-off sees it (-68 mV at the low resistor corner, where the current is highest). The copy still holds, because the twin's drain follows the sink's. A wider sink would leave MCAS without drain voltage at ff 125 C, where VBP rises to 0.93 V in the same report.
+The reference has two loops. The core loop runs from OA through MD and the bank back to A and B, and the copy loop from MCAS's gate through Y back into MCY. The sizing script breaks each one at a gate with a large inductor and gives its phase margin at the seven corners. The core loop has the least, 63.7 deg at ff_cold, and the copy loop about 86 deg.
+
+Sign-off simulates ``summing`` through its pins, where no loop can be broken, so the ``loop`` bench steps the cell from outside. It switches D0 up and down, then steps VDDH up by 100 mV over 50 ns and back. For the unit current (the sum of OUTP and OUTN over eight) and for VBP it averages each response over 5 ns, skips the first 100 ns after the drive stops, and prints the largest ratio of a lobe of the deviation from the final value to the lobe before it, from the largest lobe on. A supply step drives the loop through fast paths as well, so the response first swings one way and then back, which is not ringing. The lobe ratio counts only what follows, and for a second-order loop it equals the step overshoot.
 
 Results
 -------
