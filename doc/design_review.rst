@@ -61,7 +61,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - The unit-current budget left out the resistor's own spread. At the res_xhigh_po corners the unit current is about 118 uA and 87 uA.
      - medium
      - The budget is a linear sum within one corner (8.5 %). The passives crossing keeps both resistor cases as rows, listed as unmet with their figures.
-     - Partly. The sizing report gives the reference at both resistor corners of the kit, 113 uA to 116 uA (low) and 85 uA to 87 uA (high) at ss with the kit's resistor coefficient (``python -m kisquench.sizing`` on commit f1bfa8e). The crossing study, which keeps both cases as rows, is not built yet.
+     - Partly. The reference is now drawn in res_high_po, whose corners move the current as much. With typical transistors the sizing report gives the sink current at tt as 100.50 uA, 117.37 uA at the kit's low resistor corner and 88.45 uA at its high corner (``make sizing`` on commit 9fdb17a). The crossing study, which keeps both cases as rows, is not built yet.
    * - 11
      - MR turned off by a 200 ps edge kicks a 300 fF cathode by 49 mV to 62 mV, past the 50 mV stretch row.
      - medium
@@ -111,7 +111,7 @@ A review of the later changes (placement by floorplan, crossed supplies, the dow
      - A cascode on the sink's side cannot equalise the bias copy. At ss -40 C VBP is 0.31 V for 110 uA while the sink's diode twin sits at 1.03 V to 1.28 V, so an 80/1 um thick sink with such a cascode delivered 5.7 % to 17 % less than its input.
      - high
      - The twin is brought down to the sink's drain voltage, by a wide-swing cascode in both branches or by an amplifier on VDDH that servoes the twin's drain to VBP. The copy error must stay under 1 % at the four extreme corners and both resistor corners.
-     - Yes, on the schematic. The native cascode MCAS, driven by a thick-pMOS amplifier, holds the twin's drain at VBP. The sizing report prints the twin's and the sink's V_DS side by side, and the copy error is within -0.37 % at the four extreme corners, both resistor corners and with and without the resistor's coefficient (``python -m kisquench.sizing`` on commit f1bfa8e). Over 10 mismatch samples at ss_cold the INL is at most 0.029 unit (``signoff sim`` on commit 24d7bc4).
+     - Yes, on the schematic. The native cascode MCAS, driven by a thick-pMOS amplifier, holds the twin's drain at VBP. The sizing report prints the twin's and the sink's V_DS side by side, and the copy error is within -0.253 % at tt and the four extreme corners, at each resistor corner (``make sizing`` on commit 9fdb17a). Over 10 mismatch samples at ss_cold the INL is at most 0.030 unit (``signoff sim signoff/kisquench.toml mismatch --corner ss_cold --samples 10 --schematic`` on commit 4732f66).
    * - L2
      - With VDDH up first and VDD at 0 V, the level shifter's OUT floats at 0.66 V to 0.88 V. Where that reaches MR as on, a 15/0.5 um MR feeds an avalanche at vbrk 1.5 V with 0.75 mA to 1.85 mA, and the first dark count stays latched.
      - medium-high
@@ -157,7 +157,7 @@ A review of the next changes (a compact pixel of at most 80 devices with a faste
      - A loop inside the extracted reference cannot be broken from a deck, because sign-off simulates the extracted ``summing`` through its pins.
      - medium
      - The ``loop`` bench steps the cell from outside (VDDH by 100 mV, and D0 switching) and limits the overshoot of the unit current and VBP to 20 %. The sizing script breaks each loop of the schematic for its phase margin, and one corner of the two is compared.
-     - Not yet. The ``loop`` bench and the sizing script's phase margins come with the reference's step.
+     - Yes, on the schematic. The sizing script breaks the core and copy loops at a gate and gives at least 63.7 deg (core loop, ff_cold) at the seven corners. At tt it also runs the ``loop`` bench with MK cut to 60/10 um and 40/10 um, where the bench's lobe ratio is 1.02 and 1.10 times the overshoot that the phase margin predicts (``make sizing`` on commit 9fdb17a). The bench's lobe ratio skips the first swing after a supply step, because that swing comes from fast feed-through paths and not from the loop. The row ``reference_phase_margin`` holds on the schematic, and its result is in the summing guide. It becomes binding on the extracted cell with the summing layout.
    * - C4
      - The CI budget does not close with R/C extraction. On one host a two-core run took 62 minutes on commit 7e5cac6, and R/C made one pixel ``quench`` run 14 times slower.
      - high

@@ -96,7 +96,7 @@ Sign-off simulates ``summing`` through its pins, where no loop can be broken, so
 Results
 -------
 
-The rows below are judged on the schematic. The mismatch rows run 10 samples at tt, and ``unit_sigma`` runs 40. Every figure is from ``signoff run signoff/kisquench.toml`` on commit 318ebeb, except the INL at ss_cold, which is from ``signoff sim signoff/kisquench.toml mismatch --corner ss_cold --samples 10 --schematic`` on commit 24d7bc4. That run is not a row of its own yet, because a row on the summing output can only pass once the cell is laid out.
+The rows below are judged on the schematic, because the summing output is not laid out yet. A row on a cell without layout fails as not laid out, so the reference's own rows are stretch rows until the layout step, and goals in ``signoff/kisquench.toml`` hold their schematic figures to the same limits. The mismatch rows run 10 samples at tt, and ``unit_sigma`` runs 40. Every figure is from ``make signoff`` on commit 4732f66, except the INL at ss_cold, which is from ``signoff sim signoff/kisquench.toml mismatch --corner ss_cold --samples 10 --schematic`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +107,11 @@ The rows below are judged on the schematic. The mismatch rows run 10 samples at 
      - where
    * - ``unit_current_low_mc``
      - at least 90 uA
-     - 97.85 uA
+     - 97.59 uA
      - tt, 10 samples
    * - ``unit_current_high_mc``
      - at most 110 uA
-     - 103.65 uA
+     - 104.98 uA
      - tt, 10 samples
    * - ``inl_mc``
      - at most 0.5 unit
@@ -119,51 +119,73 @@ The rows below are judged on the schematic. The mismatch rows run 10 samples at 
      - tt, 10 samples
    * - INL over mismatch at ss_cold (a run, no row)
      - at most 0.5 unit
-     - 0.029 unit
+     - 0.030 unit
      - ss_cold, 10 samples
+   * - ``summing_unit_low``
+     - at least 97 uA
+     - 98.11 uA
+     - ff_hot
+   * - ``summing_unit_high``
+     - at most 103 uA
+     - 101.36 uA
+     - ss_cold
+   * - ``reference_startup``
+     - at most 2000 ns
+     - 1348 ns
+     - ss_hot, VDD first
+   * - ``reference_startup_mc``
+     - at most 2000 ns
+     - 1080 ns
+     - tt, VDD first, 10 samples
+   * - ``reference_phase_margin``
+     - at most 20 %
+     - 3.2 %
+     - ff_cold
    * - ``unit_sigma`` (stretch)
      - at most 2 %
-     - 1.51 %
+     - 1.76 %
      - tt, 40 samples
    * - ``glitch`` (stretch)
      - at most 20 fC
-     - 2.76 fC
-     - ss_cold
+     - 2.30 fC
+     - ss_hot
    * - ``compliance`` (stretch)
      - at least 0.6 V
-     - 1.04 V
+     - 1.02 V
      - ss_hot
 
-The sigma of ``unit_sigma`` holds the reference's own mismatch, which moves every unit together, as well as the unit source's. The fault ``current_source_l_cut`` shortens the source of the unit that D0 steers to 0.5 um. Its step then reads 257 uA to 270 uA and the INL 1.16 to 1.20 unit, so both ``unit_current_high_mc`` and ``inl_mc`` fail, as they must.
+The start-up is longest with VDD up first, because the reference then starts only with VDDH, and at ss_hot, where the core loop is slowest. With VDDH up first the reference is running before VDD arrives, and the unit current settles 64 ns to 352 ns after VDD reaches 90 %.
 
-The reference current below is the sink's current from the sizing script (``python -m kisquench.sizing`` on commit f1bfa8e), as sign-off sees it and with the kit's resistor coefficient restored. The copy error stays within -0.37 % at the four extreme corners and both resistor corners.
+The sigma of ``unit_sigma`` holds the reference's own mismatch, which moves every unit together, as well as the unit source's. The fault ``current_source_l_cut`` shortens the source of the unit that D0 steers to 0.5 um. Its step then reads 259 uA to 273 uA and the INL 1.16 to 1.20 unit, so both ``unit_current_high_mc`` and ``inl_mc`` fail, as they must.
+
+The reference current at the seven corners is the sink's current, and the unit current the OUTP current over eight, from the sizing report (``make sizing`` on commit 9fdb17a).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - sign-off's view (uA)
-     - kit coefficient restored (uA)
+     - sink (uA)
+     - unit (uA)
    * - tt
-     - 100.52
-     - 100.52
+     - 100.50
+     - 100.64
    * - tt_cold
-     - 115.79
-     - 98.21
+     - 99.81
+     - 99.93
    * - tt_hot
-     - 76.11
-     - 98.26
+     - 99.23
+     - 99.43
    * - ss_cold
-     - 115.58
-     - 98.11
+     - 101.21
+     - 101.26
    * - ss_hot
-     - 76.14
-     - 98.28
+     - 100.73
+     - 100.84
    * - ff_cold
-     - 115.75
-     - 98.17
+     - 98.25
+     - 98.45
    * - ff_hot
-     - 76.08
-     - 98.22
+     - 97.67
+     - 98.18
 
-At the resistor corners of the kit, with the kit's coefficient, the current moves to 113 uA to 116 uA (low) and 85 uA to 87 uA (high) at ss, because res_xhigh_po spreads from 1700 to 2300 ohm per square and no passive of the kit is tighter. The unit-current rows of the row cannot hold there, and a trim or an external reference is needed for that.
+The resistors are typical at every sign-off corner. At the kit's resistor corners with typical transistors (the tt models with the resistor files of the kit's ``ll`` and ``hh`` sections), the sink current moves to 117.37 uA (low) and 88.45 uA (high), from 100.50 uA, in the same sizing run. res_high_po spreads by about 15 % either way, and no passive of the kit is tighter, so the unit-current rows of the row cannot hold there. A trim or an external reference is needed for that.
