@@ -226,7 +226,7 @@ def test_missing_summing_netlist_is_an_error(tmp_path, monkeypatch):
 def test_report_needs_the_main_report(tmp_path):
     print("test_sizing_reference: reference section with no report to add it to")
     with pytest.raises(ngspice.SizingError, match="absent.rst"):
-        reference_report.write_reference_report(None, {}, tmp_path / "absent.rst")
+        reference_report.write_reference_report(None, {}, [], tmp_path / "absent.rst")
 
 
 def build_netlist():
