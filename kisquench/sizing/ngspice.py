@@ -227,12 +227,14 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
 
-def run_ngspice(name, lines, names, timeout=NGSPICE_TIMEOUT):
+def run_deck(name, lines, timeout=NGSPICE_TIMEOUT, before=None):
+    """Run a deck in a folder of its own with sign-off's settings, and return its output and log."""
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    started = time.monotonic()
+    if before:
+        before(folder)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout)
@@ -244,6 +246,12 @@ def run_ngspice(name, lines, names, timeout=NGSPICE_TIMEOUT):
     log.write_text(result.stdout + "\n" + result.stderr)
     if result.returncode != 0:
         raise SizingError(f"ngspice run {name} exited with {result.returncode}, see {log}")
+    return result, log
+
+
+def run_ngspice(name, lines, names, timeout=NGSPICE_TIMEOUT):
+    started = time.monotonic()
+    result, log = run_deck(name, lines, timeout)
     try:
         values = parse_results(result.stdout, names)
     except SizingError as error:

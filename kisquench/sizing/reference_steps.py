@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 from .kitmodels import model_lines
 from .ngspice import (BUILD, NGSPICE_TIMEOUT, NUMBER, PARALLEL_RUNS, ROOT, TYPICAL, Mos, SizingError, drawn_mos,
-                      model_library, run_ngspice, tag, write_spiceinit)
+                      model_library, run_deck, run_ngspice, tag)
 from .reference_loops import DATA as LOOP_DATA, LOOPS, LoopPoint, broken_netlist, loop_deck, read_loop
 from .summing_netlist import NETLIST, drawn_reference, read_drawn
 
@@ -153,25 +153,11 @@ def bench_deck(title, models, corner, netlist, bench=BENCH):
 def run_bench(name, lines, timeout=NGSPICE_TIMEOUT):
     """Run a deck that writes its own waveform, in a folder of its own with sign-off's settings."""
     folder = BUILD / name
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    waveform = folder / WAVEFORM
+    started = time.monotonic()
 
     # remove the last run's waveform, so that a run that writes none cannot pass on it
-    waveform = folder / WAVEFORM
-    waveform.unlink(missing_ok=True)
-    started = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
-    except FileNotFoundError:
-        raise SizingError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"ngspice run {name} timed out after {timeout} s") from None
-    log = folder / "ngspice.log"
-    log.write_text(result.stdout + "\n" + result.stderr)
-    if result.returncode != 0:
-        raise SizingError(f"ngspice run {name} exited with {result.returncode}, see {log}")
+    result, log = run_deck(name, lines, timeout, before=lambda folder: waveform.unlink(missing_ok=True))
     errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*error\b", line, re.I)]
     if errors:
         raise SizingError(f"ngspice run {name} reports {errors[0].strip()!r}, see {log}")
