@@ -57,7 +57,7 @@ The core is a Banba reference. The pnp Q1 (pnp_05v5, 3.4 um square) sits at node
 
    I = V_BE / R1 + dV_BE / R2
 
-with dV_BE = (kT/q) ln 8. Every core resistor is a string of res_high_po units of 0.69/3.1 um, about 1.99 kohm each at tt and 27 C. R1A has 44 units, R1B 37 and R2 3. res_high_po rises by about 0.05 % per K, and ngspice simulates that coefficient, so the sizing runs and sign-off see the same resistor. V_BE falls by about 2 mV per K, so the two terms share the current about evenly, and the ratio of R1B to R2 sets the temperature coefficient. R1B was chosen from sweeps of the unit count, and the unit length then set the current to 100 uA. The sizing report gives the current over temperature at each model section, with a spread of 1.0 % to 1.2 % from -40 C to 125 C.
+with dV_BE = (kT/q) ln 8. Every core resistor is a string of res_high_po units of 0.69/3.1 um, about 1.99 kohm each at tt and 27 C. R1A has 44 units, R1B 37 and R2 3. res_high_po rises by about 0.05 % per K, and ngspice simulates that coefficient, so the sizing runs and sign-off see the same resistor. V_BE falls by about 2 mV per K, so the two terms share the current about evenly, and the ratio of R1B to R2 sets the temperature coefficient. R1B was chosen from sweeps of the unit count, and the unit length then set the current to 100 uA. The sizing report gives the current over temperature at each model section, with a spread of 1.0 % to 1.2 % from -40 C to 125 C (``make sizing`` on commit 9fdb17a).
 
 R1A is 1.2 times R1B on purpose. Below the current where the pnps conduct, A and B would otherwise both be I R1 and the amplifier would see no difference, so any offset could hold the core at a low current. With R1A longer, A stays above B there, and the loop drives the current up until Q1 conducts.
 
@@ -89,7 +89,7 @@ The sink runs at the edge of saturation at ss -40 C, where VBP is lowest. The si
 Loops
 ~~~~~
 
-The reference has two loops. The core loop runs from OA through MD and the bank back to A and B, and the copy loop from MCAS's gate through Y back into MCY. The sizing script breaks each one at a gate with a large inductor and gives its phase margin at the seven corners. The core loop has the least, 63.7 deg at ff_cold, and the copy loop about 86 deg.
+The reference has two loops. The core loop runs from OA through MD and the bank back to A and B, and the copy loop from MCAS's gate through Y back into MCY. The sizing script breaks each one at a gate with a large inductor and gives its phase margin at the seven corners. The core loop has the least, 63.7 deg at ff_cold, and the copy loop at least 86.4 deg (``make sizing`` on commit 9fdb17a). At tt the script also runs the ``loop`` bench with MK cut to 60/10 um and 40/10 um, where it reads 20.1 % and 41.9 % against 19.6 % and 38.1 % predicted from the phase margins of 48.5 deg and 32.6 deg.
 
 Sign-off simulates ``summing`` through its pins, where no loop can be broken, so the ``loop`` bench steps the cell from outside. It switches D0 up and down, then steps VDDH up by 100 mV over 50 ns and back. For the unit current (the sum of OUTP and OUTN over eight) and for VBP it averages each response over 5 ns, skips the first 100 ns after the drive stops, and prints the largest ratio of a lobe of the deviation from the final value to the lobe before it, from the largest lobe on. A supply step drives the loop through fast paths as well, so the response first swings one way and then back, which is not ringing. The lobe ratio counts only what follows, and for a second-order loop it equals the step overshoot.
 
