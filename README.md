@@ -58,6 +58,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is s
 | `glitch` (`benches/glitch.sp`, post script `benches/glitch.py`) | `summing` | `charge_fc`, the larger OUTP charge beyond an ideal step over the two edges of D3 with D0 to D2 high, and the signed `rise_fc` and `fall_fc` |
 | `compliance` (`benches/compliance.sp`, post script `benches/compliance.py`) | `summing` | `vout_v`, the highest OUTP voltage up to which the eight-unit current stays within 1 % of its value at 0 V, in a sweep from 0 V to 1.2 V |
 | `refstart` (`benches/refstart.sp`, post script `benches/refstart.py`) | `summing` | `start_ns`, the time from the later supply at 90 % to the unit current staying within 2 % of its final value, with VDD ramped first (`order` 0) or VDDH first (`order` 1), and `unit_ua`, the final unit current |
+| `rise` (`benches/rise.sp`) | `summing` | `rise_ns`, the 10 % to 90 % rise of OUTP into 300 ohm and 1 pF when D0 to D7 switch up together, and `step_ua`, the step of the OUTP current |
 | `loop` (`benches/loop.sp`, post script `benches/loop.py`) | `summing` | `overshoot_pct`, the largest lobe-to-lobe ratio of the unit current and of VBP after D0 edges and 100 mV VDDH steps, with the figure of each signal and event |
 | `powerup` (`benches/powerup.sp`) | `pixel` | `vdd_first_ua`, the largest 10 ns mean of the current pushed back into VDDH while VDD comes up first, and `vddh_first_ua`, the VDDH current 1 us after an arrival with VDDH up and VDD at 0 V |
 
@@ -65,6 +66,6 @@ The pixel benches drive the off-cell diode with the Haitz model in `benches/spad
 
 To see what a bench prints at one corner while you work, run for example `signoff sim signoff/kisquench.toml levelshift --corner ss_hot --schematic`. Leave out `--schematic` to simulate the extracted layout.
 
-Sign-off judges the pixel's rows on its extracted layout, and the summing output's rows on its schematic until it is laid out. The pixel is extracted with capacitance only in `signoff/kisquench.toml`, through the variable `pixel_parasitics`, because its benches run about 13 times slower on the R/C netlist and the whole run would not fit CI's budget. `make study-rc` runs its rows on the R/C netlist at ss_cold and ss_hot, and `doc/pixel.rst` compares the two. The summing benches start from the reference's operating point, with `.nodeset` on its nets, and read levels from 0.5 us on. `refstart` is the one bench that ramps the supplies from 0 V. The summing reference's own rows (`summing_unit_low`, `summing_unit_high`, `reference_startup`, `reference_startup_mc` and `reference_phase_margin`) are stretch rows until the summing output is laid out, and goals in `signoff/kisquench.toml` hold their schematic figures to the same limits. The rows `ROW_cross_ss` and `ROW_cross_ff` repeat `quench_delay`, `deadtime_min`, `switch_overlap` and `enable_rearm` with VDDH at 3.6 V on the ss corners and at 3.0 V on the ff corners.
+Sign-off judges the pixel's rows on its extracted layout, and the summing output's rows on its schematic until it is laid out. The pixel is extracted with capacitance only in `signoff/kisquench.toml`, through the variable `pixel_parasitics`, because its benches run about 13 times slower on the R/C netlist and the whole run would not fit CI's budget. `make study-rc` runs its rows on the R/C netlist at ss_cold and ss_hot, and `doc/pixel.rst` compares the two. The summing benches start from the reference's operating point, with `.nodeset` on its nets, and read levels from 0.5 us on. `refstart` is the one bench that ramps the supplies from 0 V. The summing output's own rows (`summing_unit_low`, `summing_unit_high`, `reference_startup`, `reference_startup_mc`, `reference_phase_margin` and `summing_rise`) are stretch rows until the summing output is laid out, and goals in `signoff/kisquench.toml` hold their schematic figures to the same limits. The rows `ROW_cross_ss` and `ROW_cross_ff` repeat `quench_delay`, `deadtime_min`, `switch_overlap` and `enable_rearm` with VDDH at 3.6 V on the ss corners and at 3.0 V on the ff corners.
 
 The specification is in `signoff/kisquench.limits.toml`, a locked copy that you must never edit. The sizing report is `doc/sizing.rst`, which covers the summing output's unit cell, mirror and reference and the pixel's switches, sense window, hold times and keeper. The pixel's design guide is `doc/pixel.rst`, the summing output's is `doc/summing.rst`, and `doc/design_review.rst` lists the findings of the plan's review and what covers each.
