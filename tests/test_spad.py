@@ -72,9 +72,10 @@ def run_deck(tmp_path, title, supply, resistance, measures, temperature=27, stop
                        temperature=temperature, stop=stop, measures=measures.format(vbrk=VBRK, resistance=resistance))
     path = tmp_path / "spad_deck.sp"
     path.write_text(deck)
+    # replace bytes that are not UTF-8, because ngspice 45 can echo stray bytes on a garbled expression
     try:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
-                                timeout=60)
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                                encoding="utf-8", errors="replace", timeout=60)
     except subprocess.TimeoutExpired:
         pytest.fail(f"ngspice ran over 60 s on {title}")
     output = result.stdout + result.stderr
