@@ -237,7 +237,7 @@ def run_deck(name, lines, timeout=NGSPICE_TIMEOUT, before=None):
         before(folder)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
+                                encoding="utf-8", errors="replace", timeout=timeout)
     except FileNotFoundError:
         raise SizingError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
