@@ -96,7 +96,7 @@ Sign-off simulates ``summing`` through its pins, where no loop can be broken, so
 Results
 -------
 
-The rows below are judged on the schematic, because the summing output is not laid out yet. A row on a cell without layout fails as not laid out, so the reference's own rows are stretch rows until the layout step, and goals in ``signoff/kisquench.toml`` hold their schematic figures to the same limits. The mismatch rows run 10 samples at tt, and ``unit_sigma`` runs 40. Every figure is from ``make signoff`` on commit 4732f66, except the INL at ss_cold, which is from ``signoff sim signoff/kisquench.toml mismatch --corner ss_cold --samples 10 --schematic`` on the same commit.
+The rows below are judged on the schematic, because the summing output is not laid out yet. A row on a cell without layout fails as not laid out, so the reference's own rows are stretch rows until the layout step, and goals in ``signoff/kisquench.toml`` hold their schematic figures to the same limits. The mismatch rows run 10 samples at tt, and ``unit_sigma`` runs 40. Every figure is from ``make signoff`` on commit 4732f66, except the INL at ss_cold, which is from ``signoff sim signoff/kisquench.toml mismatch --corner ss_cold --samples 10 --schematic`` on the same commit, and ``summing_rise``, which is from ``signoff sim signoff/kisquench.toml rise --schematic --samples 0`` on commit e532b67.
 
 .. list-table::
    :header-rows: 1
@@ -141,6 +141,10 @@ The rows below are judged on the schematic, because the summing output is not la
      - at most 20 %
      - 3.2 %
      - ff_cold
+   * - ``summing_rise``
+     - at most 1.5 ns
+     - 0.660 ns
+     - ff_cold
    * - ``unit_sigma`` (stretch)
      - at most 2 %
      - 1.76 %
@@ -153,6 +157,8 @@ The rows below are judged on the schematic, because the summing output is not la
      - at least 0.6 V
      - 1.02 V
      - ss_hot
+
+The ``rise`` bench switches D0 to D7 up together into 300 ohm and 1 pF. The load alone gives 2.2 x 300 ohm x 1 pF = 0.66 ns for 10 % to 90 %, and the bench reads 0.635 ns to 0.660 ns, so the output adds no delay of its own that the load does not hide. The row ``output_rise`` of ``row8`` adds the pixels' PULSE edges.
 
 The start-up is longest with VDD up first, because the reference then starts only with VDDH, and at ss_hot, where the core loop is slowest. With VDDH up first the reference is running before VDD arrives, and the unit current settles 64 ns to 352 ns after VDD reaches 90 %.
 
