@@ -158,7 +158,7 @@ The rows below are judged on the schematic, because the summing output is not la
      - 1.02 V
      - ss_hot
 
-The ``rise`` bench switches D0 to D7 up together into 300 ohm and 1 pF. The load alone gives 2.2 x 300 ohm x 1 pF = 0.66 ns for 10 % to 90 %, and the bench reads 0.635 ns to 0.660 ns, so the output adds no delay of its own that the load does not hide. The row ``output_rise`` of ``row8`` adds the pixels' PULSE edges.
+The ``rise`` bench switches D0 to D7 up together into 300 ohm and 1 pF. The load alone gives 2.2 x 300 ohm x 1 pF = 0.66 ns for 10 % to 90 %, and the bench reads 0.635 ns to 0.660 ns, so the load sets the rise and the output adds no measurable delay of its own. The row ``output_rise`` of ``row8`` adds the pixels' PULSE edges.
 
 The start-up is longest with VDD up first, because the reference then starts only with VDDH, and at ss_hot, where the core loop is slowest. With VDDH up first the reference is running before VDD arrives, and the unit current settles 64 ns to 352 ns after VDD reaches 90 %.
 
