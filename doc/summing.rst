@@ -117,7 +117,7 @@ The rows below are judged on the schematic, because the summing output is not la
      - at most 0.5 unit
      - 0.026 unit
      - tt, 10 samples
-   * - INL over mismatch at ss_cold (a run, no row)
+   * - ``inl_mc_ss_cold``
      - at most 0.5 unit
      - 0.030 unit
      - ss_cold, 10 samples

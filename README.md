@@ -66,6 +66,6 @@ The pixel benches drive the off-cell diode with the Haitz model in `benches/spad
 
 To see what a bench prints at one corner while you work, run for example `signoff sim signoff/kisquench.toml levelshift --corner ss_hot --schematic`. Leave out `--schematic` to simulate the extracted layout.
 
-Sign-off judges the pixel's rows on its extracted layout, and the summing output's rows on its schematic until it is laid out. The pixel is extracted with capacitance only in `signoff/kisquench.toml`, through the variable `pixel_parasitics`, because its benches run about 13 times slower on the R/C netlist and the whole run would not fit CI's budget. `make study-rc` runs its rows on the R/C netlist at ss_cold and ss_hot, and `doc/pixel.rst` compares the two. The summing benches start from the reference's operating point, with `.nodeset` on its nets, and read levels from 0.5 us on. `refstart` is the one bench that ramps the supplies from 0 V. The summing output's own rows (`summing_unit_low`, `summing_unit_high`, `reference_startup`, `reference_startup_mc`, `reference_phase_margin` and `summing_rise`) are stretch rows until the summing output is laid out, and goals in `signoff/kisquench.toml` hold their schematic figures to the same limits. The rows `ROW_cross_ss` and `ROW_cross_ff` repeat `quench_delay`, `deadtime_min`, `switch_overlap` and `enable_rearm` with VDDH at 3.6 V on the ss corners and at 3.0 V on the ff corners.
+Sign-off judges the pixel's rows on its extracted layout, and the summing output's rows on its schematic until it is laid out. The pixel is extracted with capacitance only in `signoff/kisquench.toml`, through the variable `pixel_parasitics`, because its benches run about 13 times slower on the R/C netlist and the whole run would not fit CI's budget. `make study-rc` runs its rows on the R/C netlist at ss_cold and ss_hot, and `doc/pixel.rst` compares the two. The summing benches start from the reference's operating point, with `.nodeset` on its nets, and read levels from 0.5 us on. `refstart` is the one bench that ramps the supplies from 0 V. The summing output's own rows (`summing_unit_low`, `summing_unit_high`, `reference_startup`, `reference_startup_mc`, `reference_phase_margin`, `summing_rise` and `inl_mc_ss_cold`) are stretch rows until the summing output is laid out, and goals in `signoff/kisquench.toml` hold their schematic figures to the same limits. The rows `ROW_cross_ss` and `ROW_cross_ff` repeat `quench_delay`, `deadtime_min`, `switch_overlap` and `enable_rearm` with VDDH at 3.6 V on the ss corners and at 3.0 V on the ff corners.
 
 The specification is in `signoff/kisquench.limits.toml`, a locked copy that you must never edit. The sizing report is `doc/sizing.rst`, which covers the summing output's unit cell, mirror and reference and the pixel's switches, sense window, hold times and keeper. The pixel's design guide is `doc/pixel.rst`, the summing output's is `doc/summing.rst`, and `doc/design_review.rst` lists the findings of the plan's review and what covers each.
