@@ -137,7 +137,7 @@ def load(layout, items, cache=devices.CACHE, loaded=None):
 
 def finish(island, anchors=None):
     """Place and draw a loaded island; anchors, where given, fix each device's gate column."""
-    if island.kind == "tap":
+    if island.kind == "tap" or island.kind in devices.PART_KINDS:
         return island
     island.anchors = anchors
     if island.thick:

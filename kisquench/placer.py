@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import devices, islands, tech, tracks
+from . import devices, islands, netlist, part_islands, tech, tracks
 from .islands import PITCH, Tap
 from .route import Drawing, snap, um, union
 
@@ -107,7 +107,7 @@ class Floorplan:
     """Place a subcircuit as rows of islands, bottom row first, and route it in the channels between them.
 
     rows is a list of rows, a row a list of islands, and an island a list of
-    device names or a single Tap. Nets local to one row use the channel above
+    device names, a list of part names (resistor units or bipolars) or a single Tap. Nets local to one row use the channel above
     it, or the one below if named in below. A net in two neighbouring rows
     uses the channel between them, and a net in more channels gets a
     fourth-metal spine. labels names inner nets to label besides the ports. aligned holds pairs
@@ -129,17 +129,18 @@ class Floorplan:
         twice = sorted({name for name in named if named.count(name) > 1})
         if twice:
             raise PlaceError(f"{subckt.name}: the floorplan names {', '.join(twice)} more than once")
-        left_out = [d.name for d in subckt.devices if d.name not in named]
+        left_out = [d.name for d in subckt.devices + subckt.parts if d.name not in named]
         if left_out:
             raise PlaceError(f"{subckt.name}: the floorplan leaves out {', '.join(left_out)}")
         for device in subckt.devices:
             if device.nf > 1 and device.finger_w < islands.MIN_FINGER:
                 raise PlaceError(f"{subckt.name}: {device.name} finger {device.finger_w} um is under "
                                  f"{islands.MIN_FINGER} um, too short for two straps")
-        if subckt.parts or subckt.instances:
-            others = [item.name for item in subckt.parts + subckt.instances]
-            raise PlaceError(f"{subckt.name}: the placer draws only MOS devices, not {', '.join(others)}")
+        if subckt.instances:
+            others = [item.name for item in subckt.instances]
+            raise PlaceError(f"{subckt.name}: the placer draws only MOS devices and parts, not {', '.join(others)}")
         nets = {n for d in subckt.devices for n in (d.drain, d.gate, d.source, d.body)}
+        nets |= {n for part in subckt.parts for n in part.nets}
         nets |= {island[0].net for row in self.rows for island in row if isinstance(island[0], Tap)}
         unknown = [net for net in self.labels if net not in nets]
         if unknown:
@@ -150,8 +151,9 @@ class Floorplan:
             return [island]
         if not island:
             raise PlaceError(f"{self.subckt.name}: the floorplan has an empty island")
+        parts = {part.name.lower(): part for part in self.subckt.parts}
         try:
-            return [self.subckt.device(name) for name in island]
+            return [parts.get(name.lower()) or self.subckt.device(name) for name in island]
         except Exception as error:
             raise PlaceError(str(error)) from None
 
@@ -163,7 +165,7 @@ class Floorplan:
         drawing = Drawing(layout, top)
         try:
             loaded = {}
-            built = [[islands.load(layout, items, self.cache, loaded) for items in row] for row in self.rows]
+            built = [[_load(layout, items, self.cache, loaded) for items in row] for row in self.rows]
             anchors = {}
             for low, high in self.aligned:
                 first, second = built[low][0], built[high][0]
@@ -380,6 +382,13 @@ class Floorplan:
                 drawing.pin(level, box, net)
             else:
                 drawing.label(level, box, net)
+
+
+# a part island is placed and drawn as it is loaded
+def _load(layout, items, cache, loaded):
+    if any(isinstance(item, netlist.Part) for item in items):
+        return part_islands.load(layout, items, cache, loaded)
+    return islands.load(layout, items, cache, loaded)
 
 
 def _gap(left, right):

@@ -41,7 +41,7 @@ def test_floorplan_with_an_unknown_device_or_empty_island_fails():
 def test_floorplan_refuses_a_subcircuit_instance_and_an_unknown_label():
     print("placer: pixel netlist with its level shifter instance, and a label on no net")
     subckt = netlist.read(ROOT / "build" / "netlist" / "pixel.spice", "pixel")
-    with pytest.raises(placer.PlaceError, match="only MOS devices, not XLS"):
+    with pytest.raises(placer.PlaceError, match="only MOS devices and parts, not XLS"):
         placer.Floorplan(subckt, [[[d.name] for d in subckt.devices]])
     with pytest.raises(placer.PlaceError, match="no net NOWHERE"):
         placer.Floorplan(_pair(), [[["XM1", "XM2"], ["XM3"]]], labels=["NOWHERE"])
