@@ -6,10 +6,10 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-CELLS := cascode_mirror current_switch ring_island tiler_demo level_shifter pixel
+CELLS := cascode_mirror current_switch ring_island tiler_demo level_shifter pixel nvt_island res_string pnp_pair
 # the summing output is drawn as a schematic only, until its layout step
 SCHEMATICS := $(CELLS) summing
-THICK_CELLS := cascode_mirror ring_island level_shifter pixel
+THICK_CELLS := cascode_mirror ring_island level_shifter pixel nvt_island
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard kisquench/*.py kisquench/primitives/__init__.py)
@@ -58,6 +58,15 @@ build/gds/level_shifter.gds: build/netlist/level_shifter.spice kisquench/primiti
 
 build/gds/pixel.gds: build/netlist/pixel.spice kisquench/blocks/pixel.py $(LIBRARY)
 	$(PYTHON) -m kisquench.blocks.pixel $< $@
+
+build/gds/nvt_island.gds: build/netlist/nvt_island.spice kisquench/primitives/nvt_island.py $(LIBRARY)
+	$(PYTHON) -m kisquench.primitives.nvt_island $< $@
+
+build/gds/res_string.gds: build/netlist/res_string.spice kisquench/primitives/res_string.py $(LIBRARY)
+	$(PYTHON) -m kisquench.primitives.res_string $< $@
+
+build/gds/pnp_pair.gds: build/netlist/pnp_pair.spice kisquench/primitives/pnp_pair.py $(LIBRARY)
+	$(PYTHON) -m kisquench.primitives.pnp_pair $< $@
 
 # run the closure check on every cell with thick devices, and fail if any fails
 check-rings: $(THICK_CELLS:%=build/gds/%.gds)

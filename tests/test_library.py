@@ -14,7 +14,8 @@ PACKAGE = ROOT / "kisquench"
 CASES = Path(__file__).parent / "cases"
 LOWEST = ("tech", "netlist", "devices", "route", "guard_ring", "tiling", "rings")
 CELLS = {"current_switch": "current_switch", "level_shifter": "level_shifter", "mirror": "cascode_mirror",
-         "ring_island": "ring_island", "tiler_demo": "tiler_demo"}
+         "ring_island": "ring_island", "tiler_demo": "tiler_demo", "nvt_island": "nvt_island",
+         "res_string": "res_string", "pnp_pair": "pnp_pair"}
 
 
 def test_netlist_sizes():
@@ -125,7 +126,8 @@ def test_lowest_floor_imports_only_the_lowest_floor(imports):
         assert not above, f"{module} imports {sorted(above)} from above the lowest floor"
 
 
-@pytest.mark.parametrize("module", ["kisquench.placer", "kisquench.islands", "kisquench.tracks"])
+@pytest.mark.parametrize("module", ["kisquench.placer", "kisquench.islands", "kisquench.part_islands",
+                                    "kisquench.tracks"])
 def test_placer_imports_no_cell(imports, module):
     print(f"library: {module} imports {sorted(imports[module])}")
     cells = [name for name in imports[module] if name.startswith(("kisquench.primitives", "kisquench.blocks"))]

@@ -171,8 +171,9 @@ def test_drawn_netlists_read():
     assert spice, "make netlists wrote no netlist"
     for path in spice:
         subckt = netlist.read(path)
-        print(f"netlist: {path.name} has {len(subckt.devices)} devices and {len(subckt.instances)} instances")
-        assert subckt.devices or subckt.instances
+        print(f"netlist: {path.name} has {len(subckt.devices)} devices, {len(subckt.parts)} parts "
+              f"and {len(subckt.instances)} instances")
+        assert subckt.devices or subckt.parts or subckt.instances
 
 
 # generator command lines
