@@ -6,7 +6,7 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-CELLS := cascode_mirror current_switch ring_island tiler_demo level_shifter pixel nvt_island res_string pnp_pair
+CELLS := cascode_mirror current_switch ring_island tiler_demo level_shifter pixel nvt_island res_string pnp_pair summing_unit
 # the summing output is drawn as a schematic only, until its layout step
 SCHEMATICS := $(CELLS) summing
 THICK_CELLS := cascode_mirror ring_island level_shifter pixel nvt_island
@@ -67,6 +67,9 @@ build/gds/res_string.gds: build/netlist/res_string.spice kisquench/primitives/re
 
 build/gds/pnp_pair.gds: build/netlist/pnp_pair.spice kisquench/primitives/pnp_pair.py $(LIBRARY)
 	$(PYTHON) -m kisquench.primitives.pnp_pair $< $@
+
+build/gds/summing_unit.gds: build/netlist/summing_unit.spice kisquench/blocks/summing_unit.py $(LIBRARY)
+	$(PYTHON) -m kisquench.blocks.summing_unit $< $@
 
 # run the closure check on every cell with thick devices, and fail if any fails
 check-rings: $(THICK_CELLS:%=build/gds/%.gds)
