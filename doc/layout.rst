@@ -31,6 +31,12 @@ The devices of one island must share their type and body net. Magic's generator 
      - one strip in a shared n-well with its n-tap below the devices
    * - ``Tap(net)``
      - a short p+ substrate tap, for a port such as the mirror's VSS that no device body reaches
+   * - res_high_po units
+     - side by side on one p+ substrate tap on their body net, each unit a device of its own with a pin column at each end
+   * - pnp_05v5_W3p40L3p40
+     - side by side 0.4 um apart, with collector, base and emitter each brought up to a pin
+
+An island holds either MOS devices or parts (resistor units and bipolars), never both. The native nfet_05v0_nvt is placed like the other thick nMOS, in its own p+ ring. Islands with more than one native device have not been drawn yet. The test cells ``nvt_island``, ``res_string`` and ``pnp_pair`` hold one island of each new kind.
 
 A thin device whose source is its body net takes the source straight down to the tap on first metal, as in a standard-cell row, and needs no routing for it. A single finger narrower than 0.78 um brings its source and drain out below its diffusion. A multi-finger device with fingers under 0.78 um is refused, because its straps would not fit.
 

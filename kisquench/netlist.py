@@ -25,7 +25,7 @@ MINIMUM = {
 MOS_MODELS = tuple(PREFIX + kind for kind in ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5",
                                               "nfet_05v0_nvt"))
 
-# devices that no generator draws yet, each with three nets
+# devices with three nets that the placer draws as parts, not as MOS
 # the bipolar's size is in its model name, and it takes no W or L
 PART_MODELS = tuple(PREFIX + kind for kind in ("pnp_05v5_W0p68L0p68", "pnp_05v5_W3p40L3p40", "res_high_po",
                                                "res_xhigh_po"))

@@ -42,6 +42,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is s
 | `tiler_demo` | four pfet_01v8 units of 2/0.5 um between two dummies tied to VDD, placed by the tiler | VDD, VSS |
 | `level_shifter` | 1.8 V to 3.3 V shifter in two rows: 8/0.5 um thick pull-downs in one p+ ring beside the inverter's nMOS, and above them the cross-coupled 1/0.5 um thick pull-ups in one n+ ring beside the inverter's pMOS | VDD, VDDH, VSS |
 | `pixel` | actively quenched SPAD front end of 78 devices in 1995 um2 (`make signoff` on commit b72bd5d): quench switch MG, reset switch MR, keeper, skewed sense on the cathode, a dead latch that gives PULSE, a reset latch, the hold monostable and reset timer, the MR/MG interlock and `level_shifter`, laid out flat by its own floorplan | VDD, VDDH, VSS |
+| `nvt_island` | the copy's native cascode, one nfet_05v0_nvt of 10/1 um, beside a 10/4 um nfet_g5v0d10v5, each in its own p+ ring | VSS |
+| `res_string` | three res_high_po units of 0.69/3.1 um in series on one p+ substrate tap | VSS |
+| `pnp_pair` | two pnp_05v5_W3p40L3p40 side by side, collectors and bases on VSS | VSS |
+| `summing_unit` | one summing unit cell in 475 um2: the driver's nMOS under its pMOS, and the 70/1 um source between its 10/0.15 um switches above them | VDD, VSS |
 | `summing` | eight current-steering unit cells of about 100 uA (`summing_unit`: a 70/1 um pfet_01v8 source, a 10/0.15 um switch pair and its driver), the VBP diode over a replica switch, and its own VDDH reference (`summing_reference`); schematic only, no layout yet | VDD, VDDH, VSS |
 
 ## Benches
