@@ -101,10 +101,10 @@ def _run_magic(missing, cache, kit):
             made.replace(cache / f"{name}.gds")
 
 
-def generate(requests, cache=CACHE, kit=None):
-    """Make each (kind, finger width, l, nf[, guard]) in the cache; return their GDS paths.
+def _cached(requests, describe, cache, kit):
+    """Make each request's cell in the cache unless it is there; return their GDS paths.
 
-    With guard 0 the device has no tap ring of its own, and the caller draws one.
+    describe(request) gives the cell's name and its Magic script maker.
     """
     kit = kit or tech.kit()
     cache = Path(cache)
@@ -112,38 +112,39 @@ def generate(requests, cache=CACHE, kit=None):
     paths = {}
     missing = {}
     for request in requests:
+        name, make = describe(request)
+        path = cache / f"{name}.gds"
+        paths[tuple(request)] = path
+        if not path.is_file() and name not in missing:
+            missing[name] = make
+    if missing:
+        _run_magic(list(missing.items()), cache, kit)
+    return paths
+
+
+def generate(requests, cache=CACHE, kit=None):
+    """Make each (kind, finger width, l, nf[, guard]) in the cache; return their GDS paths.
+
+    With guard 0 the device has no tap ring of its own, and the caller draws one.
+    """
+    def describe(request):
         kind, w, l, nf, guard = (tuple(request) + (1,))[:5]
         if kind not in MOS_KINDS:
             raise DeviceError(f"no MOS generator for {kind}; MOS kinds are {', '.join(MOS_KINDS)}")
         if w is None or l is None or w <= 0 or l <= 0:
             raise DeviceError(f"{kind} needs a positive W and L, not W={w} L={l}")
         name = cell_name(kind, w, l, nf, guard)
-        path = cache / f"{name}.gds"
-        paths[tuple(request)] = path
-        if not path.is_file() and name not in missing:
-            missing[name] = functools.partial(_mos_script, name, kind, w, l, nf, guard)
-    if missing:
-        _run_magic(list(missing.items()), cache, kit)
-    return paths
+        return name, functools.partial(_mos_script, name, kind, w, l, nf, guard)
+    return _cached(requests, describe, cache, kit)
 
 
 def generate_parts(requests, cache=CACHE, kit=None):
     """Make each (kind, w, l) resistor unit or (kind, None, None) bipolar in the cache; return their GDS paths."""
-    kit = kit or tech.kit()
-    cache = Path(cache)
-    cache.mkdir(parents=True, exist_ok=True)
-    paths = {}
-    missing = {}
-    for request in requests:
+    def describe(request):
         kind, w, l = request
         name = part_name(kind, w, l)
-        path = cache / f"{name}.gds"
-        paths[tuple(request)] = path
-        if not path.is_file() and name not in missing:
-            missing[name] = functools.partial(_part_script, name, kind, w, l)
-    if missing:
-        _run_magic(list(missing.items()), cache, kit)
-    return paths
+        return name, functools.partial(_part_script, name, kind, w, l)
+    return _cached(requests, describe, cache, kit)
 
 
 def _read_top(layout, path):
