@@ -34,17 +34,23 @@ MEASURES = ("sink", "twin", "outp", "outn", "vbp", "y", "sink_vds", "sink_vdsat"
             "sink_early", "outp_early", "sink_ripple")
 
 
-def point_deck(title, models, corner, drawn):
+def output_lines(title, models, corner, drawn, netlist=NETLIST, ramp=None):
+    """Deck lines of the whole output with every D high and both outputs into LOAD, supplies ramped or held."""
+    supply = (lambda volts: f"pwl(0 0 {ramp:g} {volts:g})") if ramp else (lambda volts: f"{volts:g}")
     nodes = " ".join(PORTS[port] for port in drawn.ports)
     lines = [f"* kisquench sizing {title}"] + models
-    lines += [f".temp {corner.temp:g}",
-              f'.include "{NETLIST}"',
-              f"vdd vdd 0 pwl(0 0 {RAMP:g} {corner.vdd:g})",
-              f"vddh vddh 0 pwl(0 0 {RAMP:g} {corner.vddh:g})",
-              f"vd d 0 pwl(0 0 {RAMP:g} {corner.vdd:g})",
-              f"xsum {nodes} summing",
-              "voutp outp lp 0", f"rlp lp 0 {LOAD:g}",
-              "voutn outn ln 0", f"rln ln 0 {LOAD:g}"]
+    return lines + [f".temp {corner.temp:g}",
+                    f'.include "{netlist}"',
+                    f"vdd vdd 0 {supply(corner.vdd)}",
+                    f"vddh vddh 0 {supply(corner.vddh)}",
+                    f"vd d 0 {supply(corner.vdd)}",
+                    f"xsum {nodes} summing",
+                    "voutp outp lp 0", f"rlp lp 0 {LOAD:g}",
+                    "voutn outn ln 0", f"rln ln 0 {LOAD:g}"]
+
+
+def point_deck(title, models, corner, drawn):
+    lines = output_lines(title, models, corner, drawn, ramp=RAMP)
     vectors = {"sink": drawn.probe("XMSK", "id"), "twin": drawn.probe("XMTW", "id"),
                "outp": "i(voutp)", "outn": "i(voutn)", "vbp": "v(xsum.vbp)", "y": f"v(xsum.{drawn.reference}.y)",
                "sink_vds": drawn.probe("XMSK", "vds"), "sink_vdsat": drawn.probe("XMSK", "vdsat"),

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 from .kitmodels import model_lines
 from .ngspice import BUILD, SEVEN_CORNERS, Corner, SizingError, check_margin, control, model_library, run_all, worst
-from .reference import LOAD
-from .summing_netlist import NETLIST, PORTS, drawn_reference
+from .reference import output_lines
+from .summing_netlist import NETLIST, drawn_reference
 
 # each loop is broken at the gate of a device, between it and the net that drives it
 LOOPS = {"core": ("XMD", "OA"), "copy": ("XMCAS", "VC")}
@@ -190,16 +190,7 @@ def loop_name(loop, corner):
 
 
 def loop_deck(title, models, corner, drawn, netlist, net):
-    nodes = " ".join(PORTS[port] for port in drawn.ports)
-    lines = [f"* kisquench sizing {title}"] + models
-    lines += [f".temp {corner.temp:g}",
-              f'.include "{netlist}"',
-              f"vdd vdd 0 {corner.vdd:g}",
-              f"vddh vddh 0 {corner.vddh:g}",
-              f"vd d 0 {corner.vdd:g}",
-              f"xsum {nodes} summing",
-              "voutp outp lp 0", f"rlp lp 0 {LOAD:g}",
-              "voutn outn ln 0", f"rln ln 0 {LOAD:g}"]
+    lines = output_lines(title, models, corner, drawn, netlist)
     inside = f"xsum.{drawn.reference}"
     point = ["op", f"let sink = {drawn.probe('XMSK', 'id')}"]
     sweep = [f"ac dec {PER_DECADE} {SWEEP_START:g} {SWEEP_STOP:g}",
