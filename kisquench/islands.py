@@ -45,9 +45,16 @@ class Member:
     shift: int
     lift: int = 0
     tied: bool = False
+    flip: bool = False
 
     def moved(self, box):
+        if self.flip:
+            box = db.Box(box.left, -box.top, box.right, -box.bottom)
         return box.moved(self.shift, self.lift)
+
+    def placement(self, dx, dy):
+        """Return the transformation that puts the member's cell in place, mirrored about x where flipped."""
+        return db.Trans(0, self.flip, self.shift + dx, self.lift + dy)
 
 
 class Sketch(Drawing):
@@ -102,16 +109,17 @@ class Island:
     def draw(self, drawing, dx, dy):
         """Insert the devices and replay the shapes moved by (dx, dy)."""
         for member in self.members:
-            drawing.cell.insert(db.CellInstArray(member.cell.cell.cell_index(),
-                                                 db.Trans(member.shift + dx, member.lift + dy)))
+            drawing.cell.insert(db.CellInstArray(member.cell.cell.cell_index(), member.placement(dx, dy)))
         for pair, box in self.sketch.boxes:
             drawing.box(pair, box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
 
 
-def load(layout, items, cache=devices.CACHE, loaded=None):
+def load(layout, items, cache=devices.CACHE, loaded=None, strapped=()):
     """Return the island of items with its device cells read, but not yet placed or drawn.
 
     loaded maps each device request to its cell already read into layout, and is shared by the islands of one cell.
+    strapped names devices whose source keeps a strap and pin of its own even where it is the body, so that a
+    large source current reaches its track directly instead of running along the tap strip.
     """
     if len(items) == 1 and isinstance(items[0], Tap):
         return _tap_island(items[0].net)
@@ -129,7 +137,8 @@ def load(layout, items, cache=devices.CACHE, loaded=None):
             cells[request] = devices.DeviceCell(layout, paths[request])
         cell = cells[request]
         # a thin device whose source is its body takes the source straight to the shared tap
-        tied = not device.is_thick and device.source == device.body and not cell.bottom_pads
+        tied = (not device.is_thick and device.source == device.body and not cell.bottom_pads
+                and device.name not in strapped)
         members.append(Member(device, cell, 0, -cell.diff.bottom, tied))
 
     return Island(members, first.kind, first.body, first.is_thick)

@@ -67,6 +67,7 @@ def _resistor_island(island):
     draw = island.sketch
     width = um(tech.TAP_WIDTH)
     half = draw.pad_size(1) // 2
+    shared = _serpentine(island.members)
 
     # give each unit two pin columns a pitch apart, and each column a pitch from the last unit's
     last_column, last_edge = None, None
@@ -80,10 +81,15 @@ def _resistor_island(island):
         last_column = member.shift + columns["m"]
         last_edge = member.shift + cell.bbox.right
 
-        # bring each end pad out sideways on first metal to its column
+        # bring each end pad out sideways on first metal to its column, except an end joined to the unit before
         nets = terminals(member.device)
         for name in ("p", "m"):
             pad = member.moved(cell.terminals[name][0])
+            if (member.device.name, name) in shared:
+                before, other = shared[(member.device.name, name)]
+                previous = before.moved(before.cell.terminals[other][0])
+                draw.box(tech.MET1, previous.left, pad.bottom, pad.right, pad.top)
+                continue
             x, y = member.shift + columns[name], snap(pad.center().y)
             draw.box(tech.MET1, min(x - half, pad.left), y - half, max(x + half, pad.right), y + half)
             draw.via_stack(x, y, 1, 3)
@@ -110,6 +116,26 @@ def _resistor_island(island):
         if len(boxes) > 1:
             joined = union(boxes)
             draw.box(pair, joined.left, joined.bottom, joined.right, joined.top)
+
+
+def _serpentine(members):
+    """Flip units so that a net shared with the unit before meets it at the same end.
+
+    Return {(unit, terminal): (unit before, its terminal)} for the ends to join on first metal.
+    """
+    joined = {}
+    for before, member in zip(members, members[1:]):
+        here, there = terminals(member.device), terminals(before.device)
+        common = [name for name in ("p", "m") if here[name] in (there["p"], there["m"])]
+        if not common:
+            continue
+        name = common[0]
+        other = "p" if there["p"] == here[name] else "m"
+        # an unflipped unit has its p end on top
+        before_top = (other == "p") != before.flip
+        member.flip = (name == "p") != before_top
+        joined[(member.device.name, name)] = (before, other)
+    return joined
 
 
 # bipolars side by side, each in its own collector ring, with every terminal lifted to a pin

@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import devices, islands, netlist, part_islands, tech, tracks
+from .channels import channel_spans, channels_for, column_constraints, track_geometry
 from .islands import PITCH, Tap
 from .route import Drawing, snap, um, union
 
@@ -43,66 +44,6 @@ class Route:
     name: str = ""
 
 
-def channel_spans(routes):
-    """Return {net: (left, right)} of the nets with at least two routes in one channel."""
-    found = {}
-    for route in routes:
-        found.setdefault(route.net, []).append(route.x)
-    return {net: (min(xs), max(xs)) for net, xs in found.items() if len(xs) >= 2}
-
-
-def channels_for(rows, below=False, aligned=()):
-    """Return {row: channel} for a net with pins in the sorted rows.
-
-    A net within one pair of aligned rows uses the channel between them. Any other net leaves
-    those inner channels alone: the lower row of a pair uses the channel below it and the upper
-    row the channel above it. A free row joins a channel that the net already uses next to it,
-    and otherwise neighbouring free rows share the channel between them, taken pairwise from the
-    bottom, and a row left alone uses the channel above it (or below it, for a one-row net routed below).
-    """
-    for low, high in aligned:
-        if set(rows) <= {low, high}:
-            return {row: low for row in rows}
-    if len(rows) == 1:
-        return {rows[0]: rows[0] - 1 if below else rows[0]}
-    chosen = {}
-    for low, high in aligned:
-        if low in rows:
-            chosen[low] = low - 1
-        if high in rows:
-            chosen[high] = high
-    free = [row for row in rows if row not in chosen]
-    used = set(chosen.values())
-    for row in free:
-        if row - 1 in used:
-            chosen[row] = row - 1
-        elif row in used:
-            chosen[row] = row
-    free = [row for row in free if row not in chosen]
-    index = 0
-    while index < len(free):
-        row = free[index]
-        if index + 1 < len(free) and free[index + 1] == row + 1:
-            chosen[row] = chosen[row + 1] = row
-            index += 2
-        else:
-            chosen[row] = row
-            index += 1
-    return chosen
-
-
-def column_constraints(routes):
-    """Return (upper, lower) net pairs whose pins face each other within a pitch in one channel."""
-    from_above = [r for r in routes if r.side == "above"]
-    from_below = [r for r in routes if r.side == "below"]
-    pairs = set()
-    for upper in from_above:
-        for lower in from_below:
-            if upper.net != lower.net and abs(upper.x - lower.x) < PITCH:
-                pairs.add((upper.net, lower.net))
-    return sorted(pairs)
-
-
 class Floorplan:
     """Place a subcircuit as rows of islands, bottom row first, and route it in the channels between them.
 
@@ -112,11 +53,18 @@ class Floorplan:
     uses the channel between them, and a net in more channels gets a
     fourth-metal spine. labels names inner nets to label besides the ports. aligned holds pairs
     of rows whose first islands are placed device by device one above the other, such as the
-    nMOS and pMOS strips of a row of gates.
+    nMOS and pMOS strips of a row of gates. widths maps a net that carries a large current to the
+    width of its tracks in um, and centred names nets labelled at the middle of their track rather
+    than at its left end, so that the port feeds the track from its middle. strapped names thin devices
+    whose source, though it is their body, is strapped to a pin of its own rather than tied to the tap strip.
     """
 
-    def __init__(self, subckt, rows, below=(), labels=(), aligned=(), cache=devices.CACHE):
+    def __init__(self, subckt, rows, below=(), labels=(), aligned=(), widths=None, centred=(), strapped=(),
+                 cache=devices.CACHE):
         self.subckt = subckt
+        self.strapped = set(strapped)
+        self.widths = {net: um(width) for net, width in (widths or {}).items()}
+        self.centred = set(centred)
         self.aligned = list(aligned)
         for low, high in self.aligned:
             if not (0 <= low < len(rows) and 0 <= high < len(rows)) or low == high:
@@ -145,6 +93,16 @@ class Floorplan:
         unknown = [net for net in self.labels if net not in nets]
         if unknown:
             raise PlaceError(f"{subckt.name}: no net {', '.join(unknown)} to label")
+        unknown = sorted(name for name in self.strapped if name not in named)
+        if unknown:
+            raise PlaceError(f"{subckt.name}: no device {', '.join(unknown)} to strap")
+        unknown = sorted(net for net in [*self.widths, *self.centred] if net not in nets)
+        if unknown:
+            raise PlaceError(f"{subckt.name}: no net {', '.join(unknown)} to widen or centre")
+        narrow = sorted(net for net, width in self.widths.items() if width < TRACK_WIDTH)
+        if narrow:
+            raise PlaceError(f"{subckt.name}: tracks of {', '.join(narrow)} would be under "
+                             f"{TRACK_WIDTH / 1000} um")
 
     def _resolve(self, island):
         if isinstance(island, Tap):
@@ -165,7 +123,7 @@ class Floorplan:
         drawing = Drawing(layout, top)
         try:
             loaded = {}
-            built = [[_load(layout, items, self.cache, loaded) for items in row] for row in self.rows]
+            built = [[_load(layout, items, self.cache, loaded, self.strapped) for items in row] for row in self.rows]
             anchors = {}
             for low, high in self.aligned:
                 first, second = built[low][0], built[high][0]
@@ -292,34 +250,42 @@ class Floorplan:
             except tracks.TrackError as error:
                 error.channel = channel
                 raise
+        self.wide = {channel: self._wide_here([r for r in routes if r.channel == channel]) for channel in assigned}
+        self.geometry = {channel: track_geometry(found, self.wide[channel], TRACK_WIDTH, TRACK_PITCH)
+                         for channel, found in assigned.items()}
         return assigned
+
+    # widen a net's track only where it meets a source, drain or tap, since gates draw no current
+    def _wide_here(self, routes):
+        carrying = {r.net for r in routes if not r.name.endswith((".G", ".GB"))}
+        return {net: width for net, width in self.widths.items() if net in carrying}
 
     # stack the rows, each clear of the channel below it
     def _stack(self, built, assigned):
-        count = {c: (max(tracks.values()) + 1 if tracks else 0) for c, tracks in assigned.items()}
+        # depth from the centre of a narrow top track to that of a narrow bottom one
+        depth = {c: self.geometry[c][1] - TRACK_WIDTH for c, found in assigned.items() if found}
         boxes = [union([island.box.moved(island.x, 0) for island in row]) for row in built]
         routed = [union([island.routed.moved(island.x, 0) for island in row if island.routed]) for row in built]
         self.row_y = [0]
         self.track_top = {}
-        below = count.get(-1, 0)
-        if below:
+        if -1 in depth:
             self.track_top[-1] = routed[0].bottom - CLEARANCE
         for r in range(1, len(built)):
             y = self.row_y[-1]
             bottom = y + routed[r - 1].top + CLEARANCE
-            tracks_here = count.get(r - 1, 0)
-            self.track_top[r - 1] = bottom + max(tracks_here - 1, 0) * TRACK_PITCH
+            if r - 1 in depth:
+                self.track_top[r - 1] = bottom + depth[r - 1]
             thick = any(island.thick for island in built[r - 1] + built[r])
             gap = THICK_GAP if thick else THIN_GAP
-            clear = self.track_top[r - 1] if tracks_here else y + routed[r - 1].top
+            clear = self.track_top[r - 1] if r - 1 in depth else y + routed[r - 1].top
             lift = max(y + boxes[r - 1].top + gap - boxes[r].bottom, clear + CLEARANCE - routed[r].bottom)
             self.row_y.append(snap(lift))
         last = len(built) - 1
-        tracks_top = count.get(last, 0)
-        self.track_top[last] = self.row_y[last] + routed[last].top + CLEARANCE + max(tracks_top - 1, 0) * TRACK_PITCH
+        self.track_top[last] = self.row_y[last] + routed[last].top + CLEARANCE + depth.get(last, 0)
 
     def _track_y(self, channel, track):
-        return self.track_top[channel] - track * TRACK_PITCH
+        offsets, _ = self.geometry[channel]
+        return self.track_top[channel] + TRACK_WIDTH // 2 - offsets[track]
 
     # draw the risers, tracks and spines, and keep where each pin and its track meet
     def _draw_routes(self, drawing, routes, spines, assigned):
@@ -328,7 +294,10 @@ class Floorplan:
             for net, track in tracks_here.items():
                 left, right = self.spans[channel][net]
                 y = self._track_y(channel, track)
-                drawing.wire(tech.MET2, left, y, right, y, TRACK_WIDTH)
+                # end a wide track as a narrow one would, to keep its span's gap to the next net on the track
+                width = self.wide[channel].get(net, TRACK_WIDTH)
+                half = TRACK_WIDTH // 2
+                drawing.box(tech.MET2, left - half, y - width // 2, right + half, y + width - width // 2)
         for route in routes:
             track = assigned.get(route.channel, {}).get(route.net)
             y_pin = self.row_y[route.row] + route.y
@@ -359,16 +328,24 @@ class Floorplan:
     def _label(self, drawing, routes, spines, assigned):
         for net in self.subckt.ports + self.labels:
             port = net in self.subckt.ports
-            if net in spines:
+            # feed a wide net on its longest wide track, which carries its current, rather than on its spine
+            wide = [c for c, t in assigned.items() if net in t and net in self.wide[c]]
+            if wide:
+                channel = max(wide, key=lambda c: (self.spans[c][net][1] - self.spans[c][net][0], -c))
+                left, right = self.spans[channel][net]
+                y = self._track_y(channel, assigned[channel][net])
+                box = _square(snap((left + right) // 2) if net in self.centred else left, y)
+                level = 2
+            elif net in spines:
                 ys = [self._track_y(c, t[net]) for c, t in assigned.items() if net in t]
                 box = _square(spines[net], (min(ys) + max(ys)) // 2)
                 level = 4
             else:
                 channel = next((c for c, t in assigned.items() if net in t), None)
                 if channel is not None:
-                    left, _ = self.spans[channel][net]
+                    left, right = self.spans[channel][net]
                     y = self._track_y(channel, assigned[channel][net])
-                    box = _square(left, y)
+                    box = _square(snap((left + right) // 2) if net in self.centred else left, y)
                     level = 2
                 else:
                     found = [r for r in routes if r.net == net]
@@ -385,10 +362,10 @@ class Floorplan:
 
 
 # a part island is placed and drawn as it is loaded
-def _load(layout, items, cache, loaded):
+def _load(layout, items, cache, loaded, strapped):
     if any(isinstance(item, netlist.Part) for item in items):
         return part_islands.load(layout, items, cache, loaded)
-    return islands.load(layout, items, cache, loaded)
+    return islands.load(layout, items, cache, loaded, strapped)
 
 
 def _gap(left, right):

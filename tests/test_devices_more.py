@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kisquench import devices, netlist, placer
+from kisquench import devices, netlist, part_islands, placer
 
 ROOT = Path(__file__).resolve().parent.parent
 RESISTOR = ("res_high_po", 0.69, 3.1)
@@ -109,3 +109,37 @@ def test_floorplan_refuses_a_part_left_out_or_mixed_with_mos(tmp_path):
     plan = placer.Floorplan(subckt, [[["XR0", "XM1", "XR1"]]], cache=tmp_path)
     with pytest.raises(placer.PlaceError, match="mixes MOS devices"):
         plan.build(tmp_path / "string.gds")
+
+
+CHAIN = """.subckt chain P M VSS
+XR0 N1 P VSS sky130_fd_pr__res_high_po W=0.69 L=3.1 mult=1 m=1
+XR1 N2 N1 VSS sky130_fd_pr__res_high_po W=0.69 L=3.1 mult=1 m=1
+XR2 M N2 VSS sky130_fd_pr__res_high_po W=0.69 L=3.1 mult=1 m=1
+XR3 Q R VSS sky130_fd_pr__res_high_po W=0.69 L=3.1 mult=1 m=1
+.ends
+"""
+
+
+def test_resistor_chain_is_drawn_as_a_serpentine(cache):
+    folder, _, _ = cache
+    subckt = netlist.parse(CHAIN, "chain")
+    parts = {part.name: part for part in subckt.parts}
+    # XR3 shares no net, so it keeps its natural way up and starts the chain afresh
+    for names, expected in ((["XR0", "XR1", "XR2", "XR3"], [False, True, False, False]),
+                            (["XR3", "XR2", "XR1", "XR0"], [False, False, True, False])):
+        island = part_islands.load(db.Layout(), [parts[name] for name in names], cache=folder)
+        flips = [member.flip for member in island.members]
+        pins = sorted(pin.name for pin in island.pins if not pin.name.startswith("tap"))
+        print(f"devices: chain {names} flips {flips}, pins {pins}")
+        assert flips == expected
+        # every shared end is joined on first metal and loses its pin, so N1 and N2 keep one pin each
+        nets = sorted(pin.net for pin in island.pins if not pin.name.startswith("tap"))
+        assert nets.count("N1") == 1 and nets.count("N2") == 1
+        assert nets.count("P") == nets.count("M") == nets.count("Q") == nets.count("R") == 1
+        for net in ("N1", "N2"):
+            pads = []
+            for member in island.members:
+                for name, value in part_islands.terminals(member.device).items():
+                    if value == net:
+                        pads.append(member.moved(member.cell.terminals[name][0]))
+            assert pads[0].bottom == pads[1].bottom and pads[0].top == pads[1].top

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kisquench import netlist, placer
+from kisquench import channels, netlist, placer
 from kisquench.blocks import pixel
 from kisquench.placer import Route, Tap
 
@@ -51,19 +51,19 @@ def test_one_pin_net_gets_no_span():
     print("placer: nets with one and two routes in a channel")
     routes = [Route("A", 100, 0, 0, 0, "below"), Route("B", 900, 0, 0, 0, "below"),
               Route("B", 300, 0, 1, 0, "above")]
-    assert placer.channel_spans(routes) == {"B": (300, 900)}
-    assert placer.channel_spans(list(reversed(routes))) == {"B": (300, 900)}
+    assert channels.channel_spans(routes) == {"B": (300, 900)}
+    assert channels.channel_spans(list(reversed(routes))) == {"B": (300, 900)}
 
 
 def test_column_constraints_face_each_other_within_a_pitch():
     print("placer: pins from above and below 0.5 um and 0.7 um apart")
     near = [Route("UP", 1000, 0, 1, 0, "above"), Route("LOW", 1500, 0, 0, 0, "below")]
-    assert placer.column_constraints(near) == [("UP", "LOW")]
-    assert placer.column_constraints(list(reversed(near))) == [("UP", "LOW")]
+    assert channels.column_constraints(near) == [("UP", "LOW")]
+    assert channels.column_constraints(list(reversed(near))) == [("UP", "LOW")]
     far = [Route("UP", 1000, 0, 1, 0, "above"), Route("LOW", 1700, 0, 0, 0, "below")]
-    assert placer.column_constraints(far) == []
+    assert channels.column_constraints(far) == []
     same = [Route("A", 1000, 0, 1, 0, "above"), Route("A", 1200, 0, 0, 0, "below")]
-    assert placer.column_constraints(same) == []
+    assert channels.column_constraints(same) == []
 
 
 def _labels(path):
@@ -115,18 +115,18 @@ def test_pixel_floorplan_size(tmp_path):
 
 def test_channels_for_rows_and_aligned_pairs():
     print("placer: channel choice for one row, neighbours, far rows and aligned pairs")
-    assert placer.channels_for([3]) == {3: 3}
-    assert placer.channels_for([3], below=True) == {3: 2}
-    assert placer.channels_for([4, 5]) == {4: 4, 5: 4}
-    assert placer.channels_for([0, 1, 2, 3]) == {0: 0, 1: 0, 2: 2, 3: 2}
-    assert placer.channels_for([0, 2]) == {0: 0, 2: 2}
+    assert channels.channels_for([3]) == {3: 3}
+    assert channels.channels_for([3], below=True) == {3: 2}
+    assert channels.channels_for([4, 5]) == {4: 4, 5: 4}
+    assert channels.channels_for([0, 1, 2, 3]) == {0: 0, 1: 0, 2: 2, 3: 2}
+    assert channels.channels_for([0, 2]) == {0: 0, 2: 2}
     pairs = [(0, 1), (2, 3)]
-    assert placer.channels_for([0, 1], aligned=pairs) == {0: 0, 1: 0}
-    assert placer.channels_for([1], aligned=pairs) == {1: 0}
+    assert channels.channels_for([0, 1], aligned=pairs) == {0: 0, 1: 0}
+    assert channels.channels_for([1], aligned=pairs) == {1: 0}
     # a net leaving a pair keeps out of the channel inside it
-    assert placer.channels_for([1, 2], aligned=pairs) == {1: 1, 2: 1}
-    assert placer.channels_for([0, 3], aligned=pairs) == {0: -1, 3: 3}
-    assert placer.channels_for([3, 4], aligned=pairs) == {3: 3, 4: 3}
+    assert channels.channels_for([1, 2], aligned=pairs) == {1: 1, 2: 1}
+    assert channels.channels_for([0, 3], aligned=pairs) == {0: -1, 3: 3}
+    assert channels.channels_for([3, 4], aligned=pairs) == {3: 3, 4: 3}
 
 
 def test_aligned_rows_put_each_gate_over_its_pair(tmp_path):
@@ -149,3 +149,62 @@ def test_aligned_rows_put_each_gate_over_its_pair(tmp_path):
     assert {"Y", "N1"} <= set(plan.spans[0])
     with pytest.raises(placer.PlaceError, match="cannot align rows 0 and 2"):
         placer.Floorplan(subckt, rows, aligned=[(0, 2)])
+
+
+def test_track_geometry_takes_the_widest_net_of_each_track():
+    print("placer: track offsets with a wide net sharing a track, in both orders")
+    for order in (["A", "B", "C"], ["C", "B", "A"]):
+        tracks = {net: {"A": 0, "B": 0, "C": 1}[net] for net in order}
+        offsets, height = channels.track_geometry(tracks, {"B": 1000}, 200, 650)
+        assert offsets == {0: 500, 1: 1550}
+        assert height == 1650
+    offsets, height = channels.track_geometry({"A": 0, "C": 1}, {}, 200, 650)
+    assert offsets == {0: 100, 1: 750} and height == 850
+    assert channels.track_geometry({}, {}, 200, 650) == ({}, 0)
+
+
+def test_wide_track_is_drawn_at_its_width_and_label_centred(tmp_path):
+    print("placer: a thick pMOS pair with a wide, centred VDDH track")
+    text = ".subckt duo A B VDDH VSS\n" \
+           "XM1 A A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 m=1\n" \
+           "XM2 B A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 m=1\n.ends\n"
+    subckt = netlist.parse(text, "duo")
+    plan = placer.Floorplan(subckt, [[["XM1"], ["XM2"], Tap("VSS")]], widths={"VDDH": 2.0}, centred=["VDDH"])
+    plan.build(tmp_path / "duo.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "duo.gds"))
+    metal2 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(69, 20))).merged()
+    tallest = max(box.height() for box in (polygon.bbox() for polygon in metal2.each()))
+    print(f"placer: tallest second-metal shape {tallest} nm")
+    assert tallest == 2000
+    left, right = plan.spans[0]["VDDH"]
+    texts = [text for text in layout.top_cell().each_shape(layout.layer(69, 5)) if text.is_text()]
+    x = [text.text_trans.disp.x for text in texts if text.text_string == "VDDH"]
+    assert x == [(left + right) // 2 // 5 * 5]
+
+
+def test_track_widths_refuse_a_narrow_width_and_an_unknown_net():
+    print("placer: a track width just under the drawn minimum and a width for no net")
+    text = ".subckt one A VDD\nXM1 A A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1\n.ends\n"
+    subckt = netlist.parse(text, "one")
+    with pytest.raises(placer.PlaceError, match="would be under"):
+        placer.Floorplan(subckt, [[["XM1"]]], widths={"VDD": 0.195})
+    placer.Floorplan(subckt, [[["XM1"]]], widths={"VDD": 0.2})
+    with pytest.raises(placer.PlaceError, match="no net VCC"):
+        placer.Floorplan(subckt, [[["XM1"]]], widths={"VCC": 1.0})
+    with pytest.raises(placer.PlaceError, match="no net VCC"):
+        placer.Floorplan(subckt, [[["XM1"]]], centred=["VCC"])
+
+
+def test_strapped_source_keeps_its_own_pin(tmp_path):
+    print("placer: a pMOS current source tied to its tap, and the same source strapped to a pin")
+    text = ".subckt src OUT G VDD\nXM1 OUT G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 m=1\n.ends\n"
+    subckt = netlist.parse(text, "src")
+    tied = placer.Floorplan(subckt, [[["XM1"]]])
+    tied.build(tmp_path / "tied.gds")
+    strapped = placer.Floorplan(subckt, [[["XM1"]]], strapped=["XM1"])
+    strapped.build(tmp_path / "strapped.gds")
+    print(f"placer: pins tied {sorted(tied.pins)}, strapped {sorted(strapped.pins)}")
+    assert "XM1.S" not in tied.pins and "XM1.S" in strapped.pins
+    with pytest.raises(placer.PlaceError, match="no device XM2 to strap"):
+        placer.Floorplan(subckt, [[["XM1"]]], strapped=["XM2"])
