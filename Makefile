@@ -6,10 +6,10 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-CELLS := cascode_mirror current_switch ring_island tiler_demo level_shifter pixel nvt_island res_string pnp_pair summing_unit
-# the summing output is drawn as a schematic only, until its layout step
-SCHEMATICS := $(CELLS) summing
-THICK_CELLS := cascode_mirror ring_island level_shifter pixel nvt_island
+CELLS := cascode_mirror current_switch ring_island tiler_demo level_shifter pixel nvt_island res_string pnp_pair summing_unit \
+  summing
+SCHEMATICS := $(CELLS)
+THICK_CELLS := cascode_mirror ring_island level_shifter pixel nvt_island summing
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := $(wildcard kisquench/*.py kisquench/primitives/__init__.py)
@@ -70,6 +70,9 @@ build/gds/pnp_pair.gds: build/netlist/pnp_pair.spice kisquench/primitives/pnp_pa
 
 build/gds/summing_unit.gds: build/netlist/summing_unit.spice kisquench/blocks/summing_unit.py $(LIBRARY)
 	$(PYTHON) -m kisquench.blocks.summing_unit $< $@
+
+build/gds/summing.gds: build/netlist/summing.spice kisquench/blocks/summing.py $(LIBRARY)
+	$(PYTHON) -m kisquench.blocks.summing $< $@
 
 # run the closure check on every cell with thick devices, and fail if any fails
 check-rings: $(THICK_CELLS:%=build/gds/%.gds)

@@ -24,10 +24,12 @@ def plan(count, pitch):
     return [Slot(index, index * pitch, index in (0, last)) for index in range(count + 2)]
 
 
-def with_dummies(subckt, units, tie):
+def with_dummies(subckt, units, tie, flanks=()):
     """Return a copy of subckt with a dummy of the first unit at each end, and the placing order.
 
-    A dummy has its drain, gate, source and body all on the net tie, so LVS drops it.
+    A dummy has its drain, gate, source and body all on the net tie, so LVS drops it. flanks names
+    the devices on the left and right of a unit, such as its switches; each dummy then gets tied
+    copies of them on its own left and right, so that a dummy slot is laid out as a unit slot is.
     """
     if not units:
         raise TileError(f"{subckt.name}: no unit devices given")
@@ -38,11 +40,16 @@ def with_dummies(subckt, units, tie):
     for device in devices[1:]:
         if (device.kind, device.w, device.l, device.nf) != (first.kind, first.w, first.l, first.nf):
             raise TileError(f"{subckt.name}: {device.name} differs in size from {first.name}")
-    dummies = [replace(first, name=name, drain=tie, gate=tie, source=tie, body=tie)
-               for name in ("XDUMMYL", "XDUMMYR")]
+    if len(flanks) not in (0, 2):
+        raise TileError(f"{subckt.name}: a unit has a left and a right flank, not {len(flanks)}")
+    tied = lambda device, name: replace(device, name=name, drain=tie, gate=tie, source=tie, body=tie)
+    slots = []
+    for name in ("XDUMMYL", "XDUMMYR"):
+        sides = [tied(subckt.device(flank), f"{name}{side}") for flank, side in zip(flanks, "AB")]
+        slots.append([*sides[:1], tied(first, name), *sides[1:]])
     others = [d for d in subckt.devices if d not in devices]
-    padded = replace(subckt, devices=[dummies[0], *devices, dummies[1], *others])
-    order = ["XDUMMYL", *[d.name for d in devices], "XDUMMYR", *[d.name for d in others]]
+    padded = replace(subckt, devices=[*slots[0], *devices, *slots[1], *others])
+    order = [d.name for d in padded.devices]
     return padded, order
 
 

@@ -46,6 +46,23 @@ def test_dummies_are_tied_and_at_the_ends(count):
     assert len(subckt.devices) == count, "the schematic's own subcircuit must stay unpadded"
 
 
+def test_dummy_slots_copy_the_flanks_of_a_unit():
+    print("tiler: padding two units with a switch on each side")
+    lines = [".subckt pair D0 D1 G A B VDD"]
+    for i in range(2):
+        lines += [f"XS{i} N{i} G VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1",
+                  f"XA{i} A D{i} N{i} VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1",
+                  f"XB{i} B D{i} N{i} VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1"]
+    subckt = netlist.parse("\n".join(lines + [".ends"]), "pair")
+    padded, order = tiling.with_dummies(subckt, ["XS0", "XS1"], "VDD", flanks=("XA0", "XB0"))
+    assert order[:3] == ["XDUMMYLA", "XDUMMYL", "XDUMMYLB"]
+    assert order[5:8] == ["XDUMMYRA", "XDUMMYR", "XDUMMYRB"]
+    assert padded.device("XDUMMYLA").w == 2.0 and padded.device("XDUMMYRB").w == 1.0
+    assert {padded.device("XDUMMYRB").drain, padded.device("XDUMMYRB").gate} == {"VDD"}
+    with pytest.raises(tiling.TileError, match="not 1"):
+        tiling.with_dummies(subckt, ["XS0", "XS1"], "VDD", flanks=("XA0",))
+
+
 def test_dummies_refuse_bad_input():
     subckt = _subckt(2)
     with pytest.raises(tiling.TileError, match="not a port"):
