@@ -20,8 +20,9 @@ routn outn 0 300
 
 .save v(outp) i(vout)
 
+* Use steps of at most 50 ns, which gave the same vout_v as 10 ns on the extracted netlist at ss_hot.
 .option method=gear
-.tran 10n 13u
+.tran 50n 13u
 
 .control
 set num_threads=1

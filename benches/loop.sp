@@ -22,9 +22,10 @@ rloadn loadn 0 300
 
 .save v(d0) v(vddh) v(xdut.vbp) i(vsensep) i(vsensen)
 
-* Steps of at most 2 ns gave overshoot_pct = 3.220 at ff_cold, and a 5 ps run gave 3.214.
+* Use steps of at most 10 ns. On the schematic at ff_cold, overshoot_pct was 3.359 at 10 ns, 3.220 at
+* 2 ns and 3.214 at 5 ps, and on the extracted netlist 6.80 at 10 ns and 6.63 at 2 ns.
 .option method=gear
-.tran 2n 9u
+.tran 10n 9u
 
 .control
 set num_threads=1

@@ -17,10 +17,11 @@ rload load 0 300
 
 .save v(vdd) v(vddh) i(vsense)
 
-* Use steps of at most 2 ns. At ss_hot with VDDH first, start_ns was 352.4 ns at 10 ns, 348.4 ns
-* at 2 ns and 347.5 ns at 5 ps, and with VDD first 1347.7 ns at 10 ns and 1346.8 ns at 5 ps.
+* Use steps of at most 10 ns. On the schematic at ss_hot with VDDH first, start_ns was 352.4 ns at
+* 10 ns, 348.4 ns at 2 ns and 347.5 ns at 5 ps, and with VDD first 1347.7 ns at 10 ns and 1346.8 ns
+* at 5 ps. On the extracted netlist with VDD first it was 1693 ns at 10 ns and 1700 ns at 2 ns.
 .option method=gear
-.tran 2n 7u
+.tran 10n 7u
 
 .control
 set num_threads=1

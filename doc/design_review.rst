@@ -26,7 +26,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - The cascoded 1.8 V unit cell does not fit in VDD. At ss -40 C and 1.62 V the switch source node sits at 1.12 V even for a 20/0.15 um switch, so cascode and source are in triode.
      - high
      - The unit cell has no separate cascode. A saturated minimum-length switch of 10 um to 20 um cascodes a long-channel source, and a replica switch sits in the reference branch.
-     - Partly, on the schematic. The unit-cell margins in ``doc/sizing.rst`` (``python -m kisquench.sizing``) and ``tests/test_sizing.py``. Over 10 mismatch samples at ss_cold the ``mismatch`` bench gives an INL of at most 0.029 unit (``signoff sim ... mismatch --corner ss_cold --samples 10 --schematic`` on commit 24d7bc4), and ``compliance`` holds 1 % up to at least 1.04 V at every corner (``signoff run`` on commit 318ebeb). The ``codes`` bench of the row is not built yet.
+     - Partly, on the extracted layout. The unit-cell margins in ``doc/sizing.rst`` (``python -m kisquench.sizing``) and ``tests/test_sizing.py`` are for the schematic. Over 10 mismatch samples at ss_cold the ``mismatch`` bench gives an INL of at most 0.020 unit, and ``compliance`` holds 1 % up to at least 1.01 V at every corner (``make signoff`` on commit 1e52703). The ``codes`` bench of the row is not built yet.
    * - 4
      - The reset pulse ends before the sense reports the recharge. The down-shifted sense lags by 1.44 ns to 2.76 ns plus 1.0 ns of level shifter against a fixed 2.5 ns pulse, so a new hold starts every cycle.
      - high
@@ -46,7 +46,7 @@ This table holds the findings of the review of the plan for the SPAD row. The re
      - INL in units of its own slope cannot see an OUTP to OUTN short or an L cut on the shared unit subcircuit.
      - medium
      - The benches print nan when the end-point step is under 50 uA, and the L cut is planted on the unit that D0 steers.
-     - Partly, on the schematic. ``benches/mismatch.py`` prints nan for an end-point step under 50 uA, and ``tests/test_summing_benches.py`` checks it at 49.9 uA and 50.1 uA. The fault ``current_source_l_cut`` (entries ``current_source_l_cut_high`` and ``current_source_l_cut_inl``) gives a D0 step of 257 uA to 270 uA and an INL of 1.16 to 1.20 unit, and fails both rows (``signoff run`` on commit 318ebeb). The fault ``outp_outn_short`` comes with the summing layout.
+     - Partly, on the extracted layout. ``benches/mismatch.py`` prints nan for an end-point step under 50 uA, and ``tests/test_summing_benches.py`` checks it at 49.9 uA and 50.1 uA. The fault ``current_source_l_cut`` (entries ``current_source_l_cut_high`` and ``current_source_l_cut_inl``) fails both rows, and ``outp_outn_short_lvs`` fails ``lvs`` (``make signoff`` on commit 1e52703). Sign-off does not extract the shorted cell, so the entry ``outp_outn_short_inl`` gives no value and stays open as a ``tool:`` row.
    * - 8
      - The count-loss rule used the 90 % recovery point as its dead time, which gives about 3.4 % more counts than the rule at 50 Mcps, so the seed decides the row.
      - medium
@@ -111,7 +111,7 @@ A review of the later changes (placement by floorplan, crossed supplies, the dow
      - A cascode on the sink's side cannot equalise the bias copy. At ss -40 C VBP is 0.31 V for 110 uA while the sink's diode twin sits at 1.03 V to 1.28 V, so an 80/1 um thick sink with such a cascode delivered 5.7 % to 17 % less than its input.
      - high
      - The twin is brought down to the sink's drain voltage, by a wide-swing cascode in both branches or by an amplifier on VDDH that servoes the twin's drain to VBP. The copy error must stay under 1 % at the four extreme corners and both resistor corners.
-     - Yes, on the schematic. The native cascode MCAS, driven by a thick-pMOS amplifier, holds the twin's drain at VBP. The sizing report prints the twin's and the sink's V_DS side by side, and the copy error is within -0.253 % at tt and the four extreme corners, at each resistor corner (``make sizing`` on commit 9fdb17a). Over 10 mismatch samples at ss_cold the INL is at most 0.030 unit (``signoff sim signoff/kisquench.toml mismatch --corner ss_cold --samples 10 --schematic`` on commit 4732f66).
+     - Yes, on the schematic. The native cascode MCAS, driven by a thick-pMOS amplifier, holds the twin's drain at VBP. The sizing report prints the twin's and the sink's V_DS side by side, and the copy error is within -0.253 % at tt and the four extreme corners, at each resistor corner (``make sizing`` on commit 9fdb17a). On the extracted layout the INL is at most 0.020 unit over 10 mismatch samples at ss_cold (``make signoff`` on commit 1e52703).
    * - L2
      - With VDDH up first and VDD at 0 V, the level shifter's OUT floats at 0.66 V to 0.88 V. Where that reaches MR as on, a 15/0.5 um MR feeds an avalanche at vbrk 1.5 V with 0.75 mA to 1.85 mA, and the first dark count stays latched.
      - medium-high
@@ -157,7 +157,7 @@ A review of the next changes (a compact pixel of at most 80 devices with a faste
      - A loop inside the extracted reference cannot be broken from a deck, because sign-off simulates the extracted ``summing`` through its pins.
      - medium
      - The ``loop`` bench steps the cell from outside (VDDH by 100 mV, and D0 switching) and limits the overshoot of the unit current and VBP to 20 %. The sizing script breaks each loop of the schematic for its phase margin, and one corner of the two is compared.
-     - Yes, on the schematic. The sizing script breaks the core and copy loops at a gate and gives at least 63.7 deg (core loop, ff_cold) at the seven corners. At tt it also runs the ``loop`` bench with MK cut to 60/10 um and 40/10 um, where the bench's lobe ratio is 1.02 and 1.10 times the overshoot that the phase margin predicts (``make sizing`` on commit 9fdb17a). The bench's lobe ratio skips the first swing after a supply step, because that swing comes from fast feed-through paths and not from the loop. The row ``reference_phase_margin`` holds on the schematic, and its result is in the summing guide. It becomes binding on the extracted cell with the summing layout.
+     - Yes, on the schematic. The sizing script breaks the core and copy loops at a gate and gives at least 63.7 deg (core loop, ff_cold) at the seven corners. At tt it also runs the ``loop`` bench with MK cut to 60/10 um and 40/10 um, where the bench's lobe ratio is 1.02 and 1.10 times the overshoot that the phase margin predicts (``make sizing`` on commit 9fdb17a). The bench's lobe ratio skips the first swing after a supply step, because that swing comes from fast feed-through paths and not from the loop. The row ``reference_phase_margin`` is binding on the extracted cell and reads at most 6.6 % (ff_cold, ``make signoff`` on commit 1e52703).
    * - C4
      - The CI budget does not close with R/C extraction. On one host a two-core run took 62 minutes on commit 7e5cac6, and R/C made one pixel ``quench`` run 14 times slower.
      - high

@@ -1,7 +1,7 @@
 Summing output
 ==============
 
-The summing output turns the eight pixels' PULSE outputs into one current. Each of its eight unit cells steers about 100 uA to OUTP while its D input is high and to OUTN otherwise, so the OUTP current counts the pixels that are in their dead time and can stand in for an APD at the input of your transimpedance amplifier. It follows the current-steering readout of "Single Photon Avalanche Diodes for Optical Communications" (Chitnis), chapter 5, redrawn for SKY130 with its own current reference. The schematics are ``xschem/summing.sch``, ``xschem/summing_unit.sch`` and ``xschem/summing_reference.sch``, all three written by ``xschem/summing_draw.py``. Edit the sizes there and run ``python3 xschem/summing_draw.py`` to redraw them. The cell has no layout yet, so sign-off holds its rows on the schematic.
+The summing output turns the eight pixels' PULSE outputs into one current. Each of its eight unit cells steers about 100 uA to OUTP while its D input is high and to OUTN otherwise, so the OUTP current counts the pixels that are in their dead time and can stand in for an APD at the input of your transimpedance amplifier. It follows the current-steering readout of "Single Photon Avalanche Diodes for Optical Communications" (Chitnis), chapter 5, redrawn for SKY130 with its own current reference. The schematics are ``xschem/summing.sch``, ``xschem/summing_unit.sch`` and ``xschem/summing_reference.sch``, all three written by ``xschem/summing_draw.py``. Edit the sizes there and run ``python3 xschem/summing_draw.py`` to redraw them. ``kisquench/blocks/summing.py`` draws the layout, and sign-off judges the rows on its netlist extracted with resistance and capacitance.
 
 Ports
 -----
@@ -93,10 +93,55 @@ The reference has two loops. The core loop runs from OA through MD and the bank 
 
 Sign-off simulates ``summing`` through its pins, where no loop can be broken, so the ``loop`` bench steps the cell from outside. It switches D0 up and down, then steps VDDH up by 100 mV over 50 ns and back. For the unit current (the sum of OUTP and OUTN over eight) and for VBP it averages each response over 5 ns, skips the first 100 ns after the drive stops, and prints the largest ratio of a lobe of the deviation from the final value to the lobe before it, from the largest lobe on. A supply step drives the loop through fast paths as well, so the response first swings one way and then back, which is not ringing. The lobe ratio counts only what follows, and for a second-order loop it equals the step overshoot.
 
+Layout
+------
+
+The layout is 283.3 um by 112.1 um, 31754 um2 (``make layouts`` on commit 1e52703). It has six rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - contents
+   * - 0 and 1
+     - the eight drivers, nMOS under pMOS with each gate over its pair
+   * - 2
+     - MRS and MDP, then ten slots of a switch, a source and a switch: a dummy slot, the eight unit cells and a dummy slot
+   * - 3
+     - the thick nMOS of the reference (MSK with MTW, MCAS, then the core's MD, MLA, MLB, MK and MS2), each island in its own ring
+   * - 4
+     - the thick pMOS: the bank with MT, MS1 and MCT, then the pair MIA and MIB with MS3, MCV, MCY and MCC
+   * - 5
+     - the resistor strings in chain order (R1A, R1B, R2, RC) on one substrate tap, and the nine pnps
+
+The slots of row 2 sit at a pitch of 23.85 um, which the tiler checks as it places them. The dummies are copies of the unit's source and switches with every terminal on VDD. Every thick device is inside a closed ring (``make check-rings``, 23 rings). The resistor units of a string alternate in orientation, so that neighbouring ends meet and are joined on first metal without a via.
+
+The unit sources and MDP take their sources to the VDD track with a strap and pin of their own, and VDD is fed at the middle of that track, which is 8 um wide. In a first layout the sources were tied to their tap strip, and the 0.8 mA of the eight units ran along the strip to its one pin. The far units then had up to 9 mV less source-gate voltage than MDP, and the unit current with all eight units on was 11 % lower than with the wiring resistance removed (operating points on the extracted netlist at tt, not kept). With their own straps the source-gate voltages of MDP and the eight units agree within 0.4 mV at tt in the same runs. MSK and MTW are placed at the left end of their row, above MRS and MDP, so that the 100 uA that MSK draws from VBP does not run along the gate track of the units.
+
+OUTP and OUTN run the length of the unit row on 3 um second-metal tracks in the channel above it. Their wiring in the extracted netlist is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - capacitance
+     - largest neighbours
+     - pin to a switch drain
+   * - OUTP
+     - 62.0 fF
+     - VBP 16.9 fF, VSS 11.5 fF, OUTN 4.0 fF
+     - 62.2 ohm to 69.2 ohm
+   * - OUTN
+     - 58.6 fF
+     - VSS 22.7 fF, VBP 12.2 fF, OUTP 4.0 fF
+     - 62.9 ohm to 69.9 ohm
+
+The resistance from the pin to a switch's drain terminal is mostly the switch's own diffusion contacts and drain strap, the same for every unit. The track adds at most 7 ohm from the nearest switch to the farthest, and this is in series with the 300 ohm load. These figures come from the netlist that ``make signoff`` extracted on commit 1e52703, with the resistance found by solving each net's resistor network in a script that is not kept.
+
 Results
 -------
 
-The rows below are judged on the schematic, because the summing output is not laid out yet. A row on a cell without layout fails as not laid out, so the reference's own rows are stretch rows until the layout step, and goals in ``signoff/kisquench.toml`` hold their schematic figures to the same limits. The mismatch rows run 10 samples at tt, and ``unit_sigma`` runs 40. Every figure is from ``make signoff`` on commit 4732f66, except the INL at ss_cold, which is from ``signoff sim signoff/kisquench.toml mismatch --corner ss_cold --samples 10 --schematic`` on the same commit, and ``summing_rise``, which is from ``signoff sim signoff/kisquench.toml rise --schematic --samples 0`` on commit e532b67.
+The rows below are judged on the layout extracted with resistance and capacitance. The mismatch rows run 10 samples at tt, and ``unit_sigma`` runs 40. Every figure is from ``make signoff`` on commit 1e52703. The ``loop``, ``refstart`` and ``rise`` decks then moved to coarser steps, which changed their figures at the checked corner by 2.6 %, 0.4 % and 1.1 % (``signoff sim`` at ff_cold, ss_hot and ff_cold).
 
 .. list-table::
    :header-rows: 1
@@ -107,62 +152,68 @@ The rows below are judged on the schematic, because the summing output is not la
      - where
    * - ``unit_current_low_mc``
      - at least 90 uA
-     - 97.59 uA
+     - 96.20 uA
      - tt, 10 samples
    * - ``unit_current_high_mc``
      - at most 110 uA
-     - 104.98 uA
+     - 102.3 uA
      - tt, 10 samples
    * - ``inl_mc``
      - at most 0.5 unit
-     - 0.026 unit
+     - 0.018 unit
      - tt, 10 samples
    * - ``inl_mc_ss_cold``
      - at most 0.5 unit
-     - 0.030 unit
+     - 0.020 unit
      - ss_cold, 10 samples
    * - ``summing_unit_low``
      - at least 97 uA
-     - 98.11 uA
+     - 96.76 uA, open (see below)
+     - ff_hot
+   * - ``summing_unit_low_joined``
+     - at least 97 uA
+     - 97.92 uA
      - ff_hot
    * - ``summing_unit_high``
      - at most 103 uA
-     - 101.36 uA
+     - 100.23 uA
      - ss_cold
    * - ``reference_startup``
      - at most 2000 ns
-     - 1348 ns
+     - 1700 ns
      - ss_hot, VDD first
    * - ``reference_startup_mc``
      - at most 2000 ns
-     - 1080 ns
+     - 1111 ns
      - tt, VDD first, 10 samples
    * - ``reference_phase_margin``
      - at most 20 %
-     - 3.2 %
+     - 6.6 %
      - ff_cold
    * - ``summing_rise``
      - at most 1.5 ns
-     - 0.660 ns
-     - ff_cold
+     - 0.407 ns
+     - ss_cold
    * - ``unit_sigma`` (stretch)
      - at most 2 %
-     - 1.76 %
+     - 1.41 %
      - tt, 40 samples
    * - ``glitch`` (stretch)
      - at most 20 fC
-     - 2.30 fC
+     - 13.5 fC
      - ss_hot
    * - ``compliance`` (stretch)
      - at least 0.6 V
-     - 1.02 V
+     - 1.01 V
      - ss_hot
 
-The ``rise`` bench switches D0 to D7 up together into 300 ohm and 1 pF. The load alone gives 2.2 x 300 ohm x 1 pF = 0.66 ns for 10 % to 90 %, and the bench reads 0.635 ns to 0.660 ns, so the load sets the rise and the output adds no measurable delay of its own. The row ``output_rise`` of ``row8`` adds the pixels' PULSE edges.
+The extracted unit step is about 1.2 % below the schematic's at every corner (96.76 uA against 98.11 uA at ff_hot), and almost all of that comes from the resistor heads. The extraction gives each res_high_po head the resistance of its slot licon, about 11.6 ohm, but the kit model's head resistance already holds the licon ("head/tail resistance, dominated by the slot licons", in the SkyWater PDK documentation of the P+ poly precision resistors). Each 1.9 kohm core unit therefore reads about 23 ohm high. The ``joined`` bench runs the ``mismatch`` deck on the extracted netlist with the 88 joints between two units set to 1 milliohm, and reads 97.92 uA to 101.2 uA over the seven corners. ``summing_unit_low`` stays open with a ``tool:`` row in ``signoff/pending``, and ``summing_unit_low_joined`` stands in for it. The joint resistance that ``joined`` removes is almost all licon, since the twelve mcons of a head add under 1 ohm.
 
-The start-up is longest with VDD up first, because the reference then starts only with VDDH, and at ss_hot, where the core loop is slowest. With VDDH up first the reference is running before VDD arrives, and the unit current settles 64 ns to 352 ns after VDD reaches 90 %.
+The ``rise`` bench switches D0 to D7 up together into 300 ohm and 1 pF. The load alone gives 2.2 x 300 ohm x 1 pF = 0.66 ns for 10 % to 90 %, and on the schematic the bench reads 0.635 ns to 0.660 ns. On the extracted layout it reads 0.31 ns to 0.41 ns. At ff_cold OUTP reaches 10 % 0.31 ns after the D edge and 90 % 0.70 ns after it, where a current step at the edge would give 0.03 ns and 0.69 ns, so the current arrives late and then overshoots. The ``glitch`` figure grew in the same way, from 2.3 fC on the schematic to 13.5 fC. The row ``output_rise`` of ``row8`` adds the pixels' PULSE edges.
 
-The sigma of ``unit_sigma`` holds the reference's own mismatch, which moves every unit together, as well as the unit source's. The fault ``current_source_l_cut`` shortens the source of the unit that D0 steers to 0.5 um. Its step then reads 259 uA to 273 uA and the INL 1.16 to 1.20 unit, so both ``unit_current_high_mc`` and ``inl_mc`` fail, as they must.
+The start-up is longest with VDD up first, because the reference then starts only with VDDH, and at ss_hot, where the core loop is slowest. With VDDH up first the reference is running before VDD arrives, and the unit current settles 198 ns to 735 ns after VDD reaches 90 % on the extracted layout.
+
+The sigma of ``unit_sigma`` holds the reference's own mismatch, which moves every unit together, as well as the unit source's. The fault ``current_source_l_cut`` shortens the source of the unit that D0 steers to 0.5 um. Both ``unit_current_high_mc`` and ``inl_mc`` then fail, as they must. The fault ``outp_outn_short`` bridges the OUTP and OUTN tracks with a third-metal strap, and ``lvs`` fails. Sign-off does not extract a cell whose ports are shorted, so its ``inl_mc`` entry gives no value, and a ``tool:`` row in ``signoff/pending`` records it.
 
 The reference current at the seven corners is the sink's current, and the unit current the OUTP current over eight, from the sizing report (``make sizing`` on commit 9fdb17a).
 

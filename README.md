@@ -46,7 +46,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is s
 | `res_string` | three res_high_po units of 0.69/3.1 um in series on one p+ substrate tap | VSS |
 | `pnp_pair` | two pnp_05v5_W3p40L3p40 side by side, collectors and bases on VSS | VSS |
 | `summing_unit` | one summing unit cell in 475 um2: the driver's nMOS under its pMOS, and the 70/1 um source between its 10/0.15 um switches above them | VDD, VSS |
-| `summing` | eight current-steering unit cells of about 100 uA (`summing_unit`: a 70/1 um pfet_01v8 source, a 10/0.15 um switch pair and its driver), the VBP diode over a replica switch, and its own VDDH reference (`summing_reference`); schematic only, no layout yet | VDD, VDDH, VSS |
+| `summing` | eight current-steering unit cells of about 100 uA (`summing_unit`: a 70/1 um pfet_01v8 source, a 10/0.15 um switch pair and its driver), the VBP diode over a replica switch, and its own VDDH reference (`summing_reference`) in closed rings, in 31754 um2 | VDD, VDDH, VSS |
 
 ## Benches
 
@@ -60,6 +60,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is s
 | `countloss` (`benches/countloss.sp`, post script `benches/countloss.py`) | `pixel` | `error_pct`, PULSE rising edges for the 200 arrivals of `tests/cases/arrivals_50mcps_seed1` against the non-paralysable rule applied to the same list, `tau_ns` (onset to the cathode passing vbrk again, from the same run), `counted`, `expected` and `model_error_pct` against N/(1 + N tau); the count-loss budget's window `window_ns` and `window_max_ns` (the cathode passing vbrk to MR's source-gate voltage below 0.5 V), `in_reset` (arrivals inside a window), `extra_ns` and `extra_max_ns` (their extra blindness P - tau) and `loss_estimate_pct` (N^2 W (P - tau)) |
 | `mismatch` (`benches/mismatch.sp`, post script `benches/mismatch.py`) | `summing` | `unit_min_ua` and `unit_max_ua`, the least and greatest of the eight OUTP steps over a thermometer code from 0 to 8, `inl_lsb` against the end-point line (nan when the end-point step is under 50 uA), and `unit_ua`, the step that D0 steers |
 | `glitch` (`benches/glitch.sp`, post script `benches/glitch.py`) | `summing` | `charge_fc`, the larger OUTP charge beyond an ideal step over the two edges of D3 with D0 to D2 high, and the signed `rise_fc` and `fall_fc` |
+| `joined` (command `benches/joined.py`) | `summing` | the figures of `mismatch`, run on the extracted netlist with the wiring resistance of each joint between two res_high_po units set to 1 milliohm, which stands in for `summing_unit_low` while the extraction counts each head's slot licon that the kit model already holds |
 | `compliance` (`benches/compliance.sp`, post script `benches/compliance.py`) | `summing` | `vout_v`, the highest OUTP voltage up to which the eight-unit current stays within 1 % of its value at 0 V, in a sweep from 0 V to 1.2 V |
 | `refstart` (`benches/refstart.sp`, post script `benches/refstart.py`) | `summing` | `start_ns`, the time from the later supply at 90 % to the unit current staying within 2 % of its final value, with VDD ramped first (`order` 0) or VDDH first (`order` 1), and `unit_ua`, the final unit current |
 | `rise` (`benches/rise.sp`) | `summing` | `rise_ns`, the 10 % to 90 % rise of OUTP into 300 ohm and 1 pF when D0 to D7 switch up together, and `step_ua`, the step of the OUTP current |
@@ -70,6 +71,6 @@ The pixel benches drive the off-cell diode with the Haitz model in `benches/spad
 
 To see what a bench prints at one corner while you work, run for example `signoff sim signoff/kisquench.toml levelshift --corner ss_hot --schematic`. Leave out `--schematic` to simulate the extracted layout.
 
-Sign-off judges the pixel's rows on its extracted layout, and the summing output's rows on its schematic until it is laid out. The pixel is extracted with capacitance only in `signoff/kisquench.toml`, through the variable `pixel_parasitics`, because its benches run about 13 times slower on the R/C netlist and the whole run would not fit CI's budget. `make study-rc` runs its rows on the R/C netlist at ss_cold and ss_hot, and `doc/pixel.rst` compares the two. The summing benches start from the reference's operating point, with `.nodeset` on its nets, and read levels from 0.5 us on. `refstart` is the one bench that ramps the supplies from 0 V. The summing output's own rows (`summing_unit_low`, `summing_unit_high`, `reference_startup`, `reference_startup_mc`, `reference_phase_margin`, `summing_rise` and `inl_mc_ss_cold`) are stretch rows until the summing output is laid out, and goals in `signoff/kisquench.toml` hold their schematic figures to the same limits. The rows `ROW_cross_ss` and `ROW_cross_ff` repeat `quench_delay`, `deadtime_min`, `switch_overlap` and `enable_rearm` with VDDH at 3.6 V on the ss corners and at 3.0 V on the ff corners.
+Sign-off judges the pixel's rows and the summing output's rows on their extracted layouts. The summing output is extracted with resistance and capacitance, and every simulation uses ngspice's KLU solver. The pixel is extracted with capacitance only in `signoff/kisquench.toml`, through the variable `pixel_parasitics`, because its benches run about 13 times slower on the R/C netlist and the whole run would not fit CI's budget. `make study-rc` runs its rows on the R/C netlist at ss_cold and ss_hot, and `doc/pixel.rst` compares the two. The summing benches start from the reference's operating point, with `.nodeset` on its nets, and read levels from 0.5 us on. `refstart` is the one bench that ramps the supplies from 0 V. The rows `ROW_cross_ss` and `ROW_cross_ff` repeat `quench_delay`, `deadtime_min`, `switch_overlap` and `enable_rearm` with VDDH at 3.6 V on the ss corners and at 3.0 V on the ff corners.
 
 The specification is in `signoff/kisquench.limits.toml`, a locked copy that you must never edit. The sizing report is `doc/sizing.rst`, which covers the summing output's unit cell, mirror and reference and the pixel's switches, sense window, hold times and keeper. The pixel's design guide is `doc/pixel.rst`, the summing output's is `doc/summing.rst`, and `doc/design_review.rst` lists the findings of the plan's review and what covers each.
