@@ -92,12 +92,14 @@ def test_level_shifter_uses_one_channel_between_its_rows(tmp_path):
     assert all("VDD" not in spans for spans in plan.spans.values())
 
 
+DUO = ".subckt duo A B VDDH VSS\n" \
+      "XM1 A A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 m=1\n" \
+      "XM2 B A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 m=1\n.ends\n"
+
+
 def test_substrate_tap_carries_a_port(tmp_path):
     print("placer: a thick pMOS pair with a VSS tap")
-    text = ".subckt duo A B VDDH VSS\n" \
-           "XM1 A A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 m=1\n" \
-           "XM2 B A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 m=1\n.ends\n"
-    subckt = netlist.parse(text, "duo")
+    subckt = netlist.parse(DUO, "duo")
     placer.Floorplan(subckt, [[["XM1", "XM2"], Tap("VSS")]]).build(tmp_path / "duo.gds")
     labels, _ = _labels(tmp_path / "duo.gds")
     assert {"A", "B", "VDDH", "VSS"} <= labels
@@ -165,10 +167,7 @@ def test_track_geometry_takes_the_widest_net_of_each_track():
 
 def test_wide_track_is_drawn_at_its_width_and_label_centred(tmp_path):
     print("placer: a thick pMOS pair with a wide, centred VDDH track")
-    text = ".subckt duo A B VDDH VSS\n" \
-           "XM1 A A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 m=1\n" \
-           "XM2 B A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 m=1\n.ends\n"
-    subckt = netlist.parse(text, "duo")
+    subckt = netlist.parse(DUO, "duo")
     plan = placer.Floorplan(subckt, [[["XM1"], ["XM2"], Tap("VSS")]], widths={"VDDH": 2.0}, centred=["VDDH"])
     plan.build(tmp_path / "duo.gds")
     layout = db.Layout()
