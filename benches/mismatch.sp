@@ -34,7 +34,7 @@ routn outn 0 300
 * Use Gear integration. The trapezoidal rule leaves a step-to-step ringing of about 0.6 uA on the
 * settled OUTP current. Its code means still agreed with Gear's within 0.01 uA on the first tt
 * sample. Steps of at most 50 ns gave the same figures as 10 ns to 5 digits on the extracted netlist
-* at tt, and an earlier schematic run at 2 ns matched 10 ns.
+* at tt. On the schematic at tt a 5 ps run gave the same steps to 5 digits and an INL 0.06 % lower.
 .option method=gear
 .tran 50n 5u
 
