@@ -21,6 +21,7 @@ routn outn 0 300
 .save v(outp) i(vout)
 
 * Use steps of at most 50 ns, which gave the same vout_v as 10 ns on the extracted netlist at ss_hot.
+* On the schematic at ss_hot, vout_v was 1.0175 V at 50 ns and 1.0103 V at 5 ps.
 .option method=gear
 .tran 50n 13u
 
