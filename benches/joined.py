@@ -65,8 +65,10 @@ def join(text):
 
 
 def flat(line):
-    """A nodeset line with the reference's nodes named as in the flat extracted netlist."""
-    return re.sub(r"v\(xdut\.xref\.", "v(xdut.xref_", line) if line.startswith(".nodeset") else line
+    """A nodeset line with the nodes inside xdut named as in the flat extracted netlist."""
+    if not line.startswith(".nodeset"):
+        return line
+    return re.sub(r"v\(xdut\.([^)]+)\)", lambda found: f"v(xdut.{found.group(1).replace('.', '_')})", line)
 
 
 def deck(header, body):

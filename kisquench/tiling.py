@@ -24,6 +24,14 @@ def plan(count, pitch):
     return [Slot(index, index * pitch, index in (0, last)) for index in range(count + 2)]
 
 
+def dummy_names(flanks=()):
+    """Return the device names of the left and the right dummy slot, each in placing order."""
+    if len(flanks) not in (0, 2):
+        raise TileError(f"a unit has a left and a right flank, not {len(flanks)}")
+    slot = lambda name: [f"{name}A", name, f"{name}B"] if flanks else [name]
+    return slot("XDUMMYL"), slot("XDUMMYR")
+
+
 def with_dummies(subckt, units, tie, flanks=()):
     """Return a copy of subckt with a dummy of the first unit at each end, and the placing order.
 
@@ -40,13 +48,14 @@ def with_dummies(subckt, units, tie, flanks=()):
     for device in devices[1:]:
         if (device.kind, device.w, device.l, device.nf) != (first.kind, first.w, first.l, first.nf):
             raise TileError(f"{subckt.name}: {device.name} differs in size from {first.name}")
-    if len(flanks) not in (0, 2):
-        raise TileError(f"{subckt.name}: a unit has a left and a right flank, not {len(flanks)}")
+    try:
+        names = dummy_names(flanks)
+    except TileError as error:
+        raise TileError(f"{subckt.name}: {error}") from None
     tied = lambda device, name: replace(device, name=name, drain=tie, gate=tie, source=tie, body=tie)
-    slots = []
-    for name in ("XDUMMYL", "XDUMMYR"):
-        sides = [tied(subckt.device(flank), f"{name}{side}") for flank, side in zip(flanks, "AB")]
-        slots.append([*sides[:1], tied(first, name), *sides[1:]])
+    templates = [flanks[0], None, flanks[1]] if flanks else [None]
+    slots = [[tied(subckt.device(template) if template else first, name) for template, name in zip(templates, slot)]
+             for slot in names]
     others = [d for d in subckt.devices if d not in devices]
     padded = replace(subckt, devices=[*slots[0], *devices, *slots[1], *others])
     order = [d.name for d in padded.devices]

@@ -7,8 +7,8 @@ from ..primitives import main
 UNITS = range(8)
 SOURCES = [f"XU{k}_XMSRC" for k in UNITS]
 FLANKS = ("XU0_XMSP", "XU0_XMSN")
-
-DUMMIES = ["XDUMMYLA", "XDUMMYL", "XDUMMYLB", "XDUMMYRA", "XDUMMYR", "XDUMMYRB"]
+LEFT, RIGHT = tiling.dummy_names(FLANKS)
+DUMMIES = LEFT + RIGHT
 
 # The unit sources and the VBP diode take their sources straight to the VDD track, and VDD is fed at
 # the middle of its track. Tied to the tap strip instead, the units' 0.8 mA ran along the strip to its
@@ -22,9 +22,9 @@ def unit_rows():
     """Driver strips and the source row of the eight unit cells, each source between its switches."""
     driver_n = [f"XU{k}_{name}" for k in UNITS for name in ("XMA1N", "XMA2N", "XMTGN", "XMB1N")]
     driver_p = [f"XU{k}_{name}" for k in UNITS for name in ("XMA1P", "XMA2P", "XMTGP", "XMB1P")]
-    sources = ["XMRS", "XMDP", *DUMMIES[:3]]
+    sources = ["XMRS", "XMDP", *LEFT]
     sources += [f"XU{k}_{name}" for k in UNITS for name in ("XMSP", "XMSRC", "XMSN")]
-    return [[driver_n], [driver_p], [sources + DUMMIES[3:]]]
+    return [[driver_n], [driver_p], [sources + RIGHT]]
 
 
 def reference_rows(subckt):
